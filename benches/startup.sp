@@ -30,7 +30,7 @@ xd_ota2 d_ota2 d_ota2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xd_hlp2 d_hlp2 d_hlp2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd_cmp2 d_cmp2 d_cmp2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-.save i(vm_ota1) i(vm_hlp1) i(vm_cmp1) i(vm_ota2) i(vm_hlp2) i(vm_cmp2)
+.save i(vm_ota1) i(vm_hlp1) i(vm_cmp1) i(vm_ota2) i(vm_hlp2) i(vm_cmp2) v(vdda2)
 
 .control
 set num_threads=1
@@ -38,25 +38,44 @@ tran 5n 40u 0 20n
 let worst = -1
 let off = -1
 meas tran off find i(vm_ota1) at=1.9u
-foreach branch vm_ota1 vm_hlp1 vm_cmp1 vm_ota2 vm_hlp2 vm_cmp2
-  let final = -1
-  let t95 = -1
-  meas tran final avg i($branch) from=35u to=40u
-  if final < 5u
-    echo "startup: $branch settles at $&final A"
-    quit 1
-  end
-  let target = 0.95*final
-  meas tran t95 when i($branch)=target cross=last
-  if t95 < 0
-    echo "startup: $branch never reaches 95%"
-    quit 1
-  end
-  let delay = t95 - 2u
-  let curr = 1e6*final
-  echo "$branch final current $&curr uA"
-  if delay > worst
-    let worst = delay
+let t_en = 2u
+let t_supply = -1
+let supply_final = v(vdda2)[length(v(vdda2)) - 1]
+let supply_target = 0.95*supply_final
+meas tran t_supply when v(vdda2)=supply_target rise=1
+if t_supply < 0
+  echo "startup: VDDA never reaches 95%"
+  quit 1
+end
+let supply_us = 1e6*t_supply
+echo "supply_95_us = $&supply_us"
+
+* event 1 counts from EN, event 2 from VDDA at 95%
+let t_ref_1 = t_en
+let t_ref_2 = t_supply
+foreach event 1 2
+  foreach block ota hlp cmp
+    set branch = vm_$block$event
+    let final = -1
+    let t95 = -1
+    meas tran final avg i($branch) from=35u to=40u
+    if final < 5u
+      echo "startup: $branch settles at $&final A"
+      quit 1
+    end
+    let target = 0.95*final
+    meas tran t95 when i($branch)=target cross=last
+    if t95 < 0
+      echo "startup: $branch never reaches 95%"
+      quit 1
+    end
+    let delay = t95 - t_ref_$event
+    let curr = 1e6*final
+    let delay_us = 1e6*delay
+    echo "$branch final current $&curr uA, 95% after $&delay_us us"
+    if delay > worst
+      let worst = delay
+    end
   end
 end
 let worst_us = 1e6*worst
