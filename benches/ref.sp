@@ -2,7 +2,7 @@ DAERC reference case, 1 MHz, Q 100, R_m 100 kOhm, N = 64, whole circuit
 .param tmode=0 qen=0 nsel=1 div=50 exc_len=1 settle_len=4 cint=2
 .include benches/whole.inc
 
-* resonator, series resonance 1/(2 pi sqrt(Lm Cm)) = 1.000974 MHz
+* resonator, series resonance 1/(2 pi sqrt(Lm Cm)) = 1.000974 MHz, which the control block takes from Lm and Cm
 .param lm=1.59 cm=15.9f rm=100k
 Rm res_p rm_l {rm}
 Lm rm_l lm_c {lm}
@@ -18,6 +18,8 @@ set num_threads=1
 save comp vout vmid res_n phi1d done err busy vdda#branch
 + m15 m14 m13 m12 m11 m10 m9 m8 m7 m6 m5 m4 m3 m2 m1 m0
 + mf15 mf14 mf13 mf12 mf11 mf10 mf9 mf8 mf7 mf6 mf5 mf4 mf3 mf2 mf1 mf0
++ n1_9 n1_8 n1_7 n1_6 n1_5 n1_4 n1_3 n1_2 n1_1 n1_0
++ n2_9 n2_8 n2_7 n2_6 n2_5 n2_4 n2_3 n2_2 n2_1 n2_0
 tran 10n 610u
 
 let ok = 1
@@ -34,28 +36,8 @@ if t_done < 0 or err_v < 0
 end
 
 * counts from the output bits
-let m_sum = 0
-let mf_sum = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level = -1
-  meas tran level FIND v(m$bit) AT=tend
-  if level < 0
-    let ok = 0
-  end
-  if level > half
-    let m_sum = m_sum + weight
-  end
-  let level = -1
-  meas tran level FIND v(mf$bit) AT=tend
-  if level < 0
-    let ok = 0
-  end
-  if level > half
-    let mf_sum = mf_sum + weight
-  end
-  let weight = weight * 2
-end
+let t_read = tend
+source $ROOT/benches/read_counts.ctl
 
 * ring-down at the frequency release, the second fall of phi1d
 let t_rel = -1
@@ -81,7 +63,7 @@ if ok > 0
 end
 
 if ok > 0 and err_v < half and m_sum > 0 and mf_sum > 0
-  let f_s = 1 / (2 * pi * sqrt(1.59 * 15.9e-15))
+  let f_s = 1 / (2 * pi * sqrt(@lm[inductance] * @cm[capacitance]))
   let f_meas = 50e6 * 2 * 64 / (m_sum + mf_sum)
   let f_error = (f_meas / f_s - 1) * 1e6
   let supply = -i_avg * 1e6

@@ -21,6 +21,8 @@ set num_threads=1
 save comp vout vmid phi1d done err
 + m15 m14 m13 m12 m11 m10 m9 m8 m7 m6 m5 m4 m3 m2 m1 m0
 + mf15 mf14 mf13 mf12 mf11 mf10 mf9 mf8 mf7 mf6 mf5 mf4 mf3 mf2 mf1 mf0
++ n1_9 n1_8 n1_7 n1_6 n1_5 n1_4 n1_3 n1_2 n1_1 n1_0
++ n2_9 n2_8 n2_7 n2_6 n2_5 n2_4 n2_3 n2_2 n2_1 n2_0
 tran 10n 215u
 
 let ok = 1
@@ -36,28 +38,8 @@ if t_done < 0 or err_v < 0
 end
 
 * counts from the output bits
-let m_sum = 0
-let mf_sum = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let level = -1
-  meas tran level FIND v(m$bit) AT=tend
-  if level < 0
-    let ok = 0
-  end
-  if level > half
-    let m_sum = m_sum + weight
-  end
-  let level = -1
-  meas tran level FIND v(mf$bit) AT=tend
-  if level < 0
-    let ok = 0
-  end
-  if level > half
-    let mf_sum = mf_sum + weight
-  end
-  let weight = weight * 2
-end
+let t_read = tend
+source $ROOT/benches/read_counts.ctl
 
 * comparator edges over 16 periods, from the first edge 2 us after the frequency release
 let t_rel = -1
@@ -81,7 +63,7 @@ if ok > 0
 end
 
 if ok > 0 and err_v < half and m_sum > 0 and mf_sum > 0
-  let period_s = 2 * pi * sqrt(1.59 * 15.9e-15)
+  let period_s = 2 * pi * sqrt(@lm[inductance] * @cm[capacitance])
   let period = ((r16 - r0) + (f16 - f0)) / 32
   let period_error = (period / period_s - 1) * 1e6
   let rise_error = ((r16 - r0) / 16 / period_s - 1) * 1e6

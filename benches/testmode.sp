@@ -67,39 +67,9 @@ while k < 2 and ok > 0
   end
   let errv = -1
   meas tran errv FIND v(err) AT=$&tr
-  let m_sum = 0
-  let mf_sum = 0
-  let weight = 1
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let level = -1
-    meas tran level FIND v(m$bit) AT=$&tr
-    if level > half
-      let m_sum = m_sum + weight
-    end
-    let level = -1
-    meas tran level FIND v(mf$bit) AT=$&tr
-    if level > half
-      let mf_sum = mf_sum + weight
-    end
-    let weight = weight * 2
-  end
-  let n1_sum = 0
-  let n2_sum = 0
-  let weight = 1
-  foreach bit 0 1 2 3 4 5 6 7 8 9
-    let level = -1
-    meas tran level FIND v(n1_$bit) AT=$&tr
-    if level > half
-      let n1_sum = n1_sum + weight
-    end
-    let level = -1
-    meas tran level FIND v(n2_$bit) AT=$&tr
-    if level > half
-      let n2_sum = n2_sum + weight
-    end
-    let weight = weight * 2
-  end
-  if errv < 0
+  let t_read = tr
+  source $ROOT/benches/read_counts.ctl
+  if errv < 0 or ok = 0
     let ok = 0
   end
   if ok > 0 and errv < half

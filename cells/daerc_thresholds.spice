@@ -3,43 +3,45 @@
 .subckt daerc_thresholds VDDA VSSA TAP0 TAP1 VMID VTH
 
 * divider, equal units so T200 - T0 is exactly 4 units and T50 - T0 one
-* 1/6.5 high_po units of 2.5 kOhm: 36 units give 90 kOhm, 20 uA at 1.8 V
-XR1 N1 VSSA VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR2 N2 N1 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR3 N3 N2 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR4 N4 N3 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR5 N5 N4 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR6 N6 N5 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR7 N7 N6 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR8 N8 N7 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR9 N9 N8 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR10 N10 N9 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR11 N11 N10 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR12 N12 N11 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR13 N13 N12 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR14 N14 N13 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR15 N15 N14 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR16 N16 N15 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR17 N17 N16 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR18 VMID N17 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR19 T50 VMID VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR20 N20 T50 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR21 N21 N20 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR22 T200 N21 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR23 N23 T200 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR24 N24 N23 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR25 N25 N24 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR26 N26 N25 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR27 N27 N26 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR28 N28 N27 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR29 N29 N28 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR30 N30 N29 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR31 N31 N30 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR32 N32 N31 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR33 N33 N32 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR34 N34 N33 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR35 N35 N34 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
-XR36 VDDA N35 VSSA sky130_fd_pr__res_high_po w=1 l=6.5 mult=1
+* 5.73/37.25 high_po units of 2.5 kOhm: 36 units give 90 kOhm, 20 uA at 1.8 V
+* The units are 33 times the area of a 1/6.5 unit. At 1/6.5 the tap ratio spread 3.93 to 4.05
+* over 20 mismatch samples (sigma 0.85%); the Q formula needs ln 4 within 0.5%.
+XR1 N1 VSSA VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR2 N2 N1 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR3 N3 N2 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR4 N4 N3 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR5 N5 N4 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR6 N6 N5 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR7 N7 N6 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR8 N8 N7 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR9 N9 N8 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR10 N10 N9 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR11 N11 N10 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR12 N12 N11 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR13 N13 N12 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR14 N14 N13 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR15 N15 N14 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR16 N16 N15 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR17 N17 N16 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR18 VMID N17 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR19 T50 VMID VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR20 N20 T50 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR21 N21 N20 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR22 T200 N21 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR23 N23 T200 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR24 N24 N23 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR25 N25 N24 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR26 N26 N25 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR27 N27 N26 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR28 N28 N27 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR29 N29 N28 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR30 N30 N29 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR31 N31 N30 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR32 N32 N31 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR33 N33 N32 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR34 N34 N33 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR35 N35 N34 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+XR36 VDDA N35 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
 
 * wire loads along the string
 Cw_n1 N1 VSSA 0.5f
