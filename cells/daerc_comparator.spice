@@ -73,22 +73,4 @@ XMN2 D3 D2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 
 XON COMP D3 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XOP COMP D3 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* wire loads
-Cw_a A VSSA 5f
-Cw_vin VIN VSSA 5f
-Cw_p P VSSA 3f
-Cw_m M VSSA 1f
-Cw_s S VSSA 1f
-Cw_g2 G2 VSSA 2f
-Cw_d2 D2 VSSA 2f
-Cw_d3 D3 VSSA 2f
-Cw_x X VSSA 2f
-Cw_tail TAIL VSSA 2f
-Cw_pbias PBIAS VSSA 2f
-Cw_comp COMP VSSA 3f
-Cw_az AZ VSSA 1f
-Cw_azb AZB VSSA 1f
-Cw_sb SB VSSA 1f
-Cw_sbb SBB VSSA 1f
-
 .ends daerc_comparator
