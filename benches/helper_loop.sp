@@ -5,7 +5,12 @@ Helper precharge loop gain, Tian's method, every C_int code, and the VOUT step a
 * supplies and bias
 Vdd vdda 0 {vdd}
 Ib vdda ib 10u
-Ibh vdda ibh 10u
+
+* helper bias from a PMOS mirror output, as the bias tree gives it, so that the
+* branch really stops when the helper opens it outside phi1d
+Ibr bhr 0 10u
+XPBR bhr bhr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPBO ibh bhr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VMID as the thresholds block drives it, 22 kOhm Thevenin with 40 pF
 XRM1 vdda vmid 0 sky130_fd_pr__res_high_po_0p35 l=47

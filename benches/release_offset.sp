@@ -6,7 +6,16 @@ Integrator precharge hold and release level with a forced OTA input offset of +-
 * supplies and bias
 Vdd vdda 0 {vdd}
 Ib vdda ib 10u
-Ibh vdda ibh 10u
+
+* helper bias from a PMOS mirror output, as the bias tree gives it, so that the
+* branch really stops when the helper opens it outside phi1d
+Ibr bhr 0 10u
+XPBR bhr bhr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPBO ibh_src bhr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vibh ibh_src ibh 0
+
+* helper supply probe
+Vhdd vdda vddh 0
 
 * VMID as the thresholds block drives it, 22 kOhm Thevenin with 40 pF
 XRM1 vdda vmid 0 sky130_fd_pr__res_high_po_0p35 l=47
@@ -26,7 +35,7 @@ Cw_phi2 phi2 0 10f
 * acts as an OTA input offset that raises VOUT.
 Vos inp vmid {vos}
 XOTA vdda 0 ib inp vg vout xm daerc_ota
-XHLP vdda 0 ibh phi1d phi2 vout vmid xm daerc_helper
+XHLP vddh 0 ibh phi1d phi2 vout vmid xm daerc_helper
 
 * C_int bank at code 1
 XCINT vdda 0 vg vout vmid c0 c1 c2 daerc_cint
@@ -55,7 +64,7 @@ Raz caz vaz 10k
 
 .control
 set num_threads=1
-save vout vmid vg phi1d
+save vout vmid vg phi1d vhdd#branch vibh#branch
 
 let trel = 5u
 let thold0 = trel - 0.2u
@@ -73,17 +82,28 @@ foreach vosv 3m -3m
   let hold_v = -10
   let release_v = -10
   let vg_v = -10
+  let on_a = -1
+  let off_a = -1
+  let helper_a = i(vhdd) + i(vibh)
   let dout = v(vout) - v(vmid)
   let dvg = v(vg) - v(vmid)
   meas tran hold_v avg dout from=thold0 to=trel
   meas tran release_v find dout at=tmeas
   meas tran vg_v find dvg at=tmeas
+  meas tran on_a avg helper_a from=thold0 to=trel
+  meas tran off_a avg helper_a from=tmeas to=6.2u
 
   set tplot = $curplot
   setplot const
   let hold = {$tplot}.hold_v
   let release = {$tplot}.release_v
   let vg_release = {$tplot}.vg_v
+  let helper_on = {$tplot}.on_a
+  let helper_off = {$tplot}.off_a
+  if helper_on < 0
+    echo "release_offset: no helper current in phi1d at vos $vosv"
+    quit 1
+  end
   if hold < -9
     echo "release_offset: no hold level at vos $vosv"
     quit 1
@@ -100,6 +120,10 @@ foreach vosv 3m -3m
     let hold_pos_mv = hold_mv
     let release_pos_mv = release_mv
     echo "vg_pos_mv = $&vg_mv"
+    let helper_on_ua = 1e6*helper_on
+    let helper_off_ua = 1e6*helper_off
+    echo "helper_on_ua = $&helper_on_ua"
+    echo "helper_off_ua = $&helper_off_ua"
   else
     let hold_neg_mv = hold_mv
     let release_neg_mv = release_mv

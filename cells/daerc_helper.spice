@@ -4,12 +4,18 @@
 * bias from IB, 2 uA reference switched by EN
 * The IB diode is five units of the XMR size, so the 1:5 ratio holds at every corner.
 * A single 4/1 diode against a 0.8/1 copy gave only 1.46 uA at ss_cold (narrow-width Vt shift).
-XMB1 IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 10 uA over five units, 2 uA each
-XMB2 IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMB3 IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMB4 IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMB5 IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMR nref IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one unit, 2 uA
+* XSB opens the 10 uA branch outside phi1d, so the bias tree's output stops in phi2.
+* It sits on the drain side to keep the 1:5 ratio. An ideal bench source on IB lifts IB above
+* VDDA until XSB conducts again, so such a bench still has a path while the switch is open.
+XIEP en_b EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ minimum inverter
+XIEN en_b EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+XSB IB en_b ibd VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W/L 11, Vsg 0.9 V at ss_cold, about 40 mV at 10 uA
+XMB1 ibd ibd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 10 uA over five units, 2 uA each
+XMB2 ibd ibd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as XMB1
+XMB3 ibd ibd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as XMB1
+XMB4 ibd ibd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as XMB1
+XMB5 ibd ibd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ as XMB1
+XMR nref ibd VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ one unit, 2 uA
 XSR pref EN nref VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, 50 mV drop at 2 uA
 XMPR pref pref VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA at W/L 4, Vdsat about 0.12 V
 XPU pref EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pulls the tail gates to VDDA while EN is low
@@ -40,13 +46,4 @@ XCA da PHI2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 XCB db PHI2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, only discharges the diode gate
 XCX dx phi2_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, only charges the diode gate
 
-* estimated wire loads
-Cw_pref pref VSSA 3f
-Cw_sa sa VSSA 3f
-Cw_sb sb VSSA 3f
-Cw_da da VSSA 2f
-Cw_db db VSSA 2f
-Cw_dx dx VSSA 2f
-Cw_xm XM VSSA 3f
-Cw_in VOUT VSSA 3f
 .ends daerc_helper
