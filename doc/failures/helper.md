@@ -27,3 +27,11 @@ The injection term is small, -1 to -9 mV at VOUT. The first cut had the OTA's ow
 | XM4 8.5/2, five-unit IB diode, L 1 mirrors | 142 mV | 135 mV | 135 mV |
 
 The row is still missed. The (1 + C_VG/C_int) x 3 mV term alone is 85 to 105 mV, so no helper can meet the row at CINT = 1, and the helper's Gm cannot rise much more without losing its margin at ff_hot. Note also that the OTA's random offset is 4.6 mV (3 sigma), not 3 mV, which gives about 38 x 4.6 = 175 mV. The release budget of VMID +- 100 mV therefore needs a change of architecture, or a swing budget that carries about 38 times the OTA offset at code 1.
+
+## Bias branch on during phi2
+The 10 uA from the bias tree into the five-unit IB diode flowed in every phase, although the helper is off in phi2. XSB (pfet_01v8_lvt 4/0.35, gate en_b) now opens that branch outside phi1d. It sits between IB and the diode, so the 1:5 ratio to XMR is untouched. The helper benches feed IB from a PMOS mirror output as the bias tree does, because an ideal current source has nowhere to go once the branch opens.
+The helper now draws 21.0 uA in phi1d and 0.008 uA in phi2 at tt (19.7 and 0.001 uA at ss_cold, 22.0 and 0.66 uA at ff_hot, where the low-Vt devices leak), counting the IB branch. The hold level and loop margin did not move (20.3 mV before and after at tt with +3 mV forced, schematic). After 10 us of phi2 the bias is back within 0.2 us of phi1d rising, and VOUT is back at its hold level by then at tt, ss_cold and ff_hot.
+
+## Loop margin lost to wiring in the first drawing
+The first drawing ran every m2 track over the whole row and stood the 16 um degeneration resistor upright, so every column climbed at least 9 um to its track. The mirror nodes da, db and dx carried 60 to 70 fF of wiring against 2 fF estimated, and the helper loop had 56 deg at tt (extracted, helper_loop).
+Each track now spans only its own connections, each jumper sits near the middle of its net, the resistor lies along the row and the tails are drawn as two fingers, so the tracks start 4 um from the row. da and db now carry 27 fF and dx 15 fF, and the loop has 70.9, 91.8 and 52.7 deg at tt, ss_cold and ff_hot (extracted), against 81.8, 103.1 and 64.6 deg on the schematic.
