@@ -30,7 +30,7 @@ The row is still missed. The (1 + C_VG/C_int) x 3 mV term alone is 85 to 105 mV,
 
 ## Bias branch on during phi2
 The 10 uA from the bias tree into the five-unit IB diode flowed in every phase, although the helper is off in phi2. XSB (pfet_01v8_lvt 4/0.35, gate en_b) now opens that branch outside phi1d. It sits between IB and the diode, so the 1:5 ratio to XMR is untouched. The helper benches feed IB from a PMOS mirror output as the bias tree does, because an ideal current source has nowhere to go once the branch opens.
-The helper now draws 21.0 uA in phi1d and 0.008 uA in phi2 at tt (19.7 and 0.001 uA at ss_cold, 22.0 and 0.66 uA at ff_hot, where the low-Vt devices leak), counting the IB branch. The hold level and loop margin did not move (20.3 mV before and after at tt with +3 mV forced, schematic). After 10 us of phi2 the bias is back within 0.2 us of phi1d rising, and VOUT is back at its hold level by then at tt, ss_cold and ff_hot. With the bias tree feeding both the OTA and the helper (schematic), opening the branch at release kicks the OTA's bias gate by 6 mV at tt (37 mV at ss_cold), and it is back within 0.1 mV 50 ns later. The release level is the same as with the old helper (122.7 mV at tt with -3 mV forced).
+The helper now draws 21.0 uA in phi1d and 0.008 uA in phi2 at tt (19.7 and 0.001 uA at ss_cold, 22.0 and 0.66 uA at ff_hot, where the low-Vt devices leak), counting the IB branch. The hold level and loop margin did not move (20.3 mV before and after at tt with +3 mV forced, schematic). After 10 us of phi2 the bias is back within 0.2 us of phi1d rising, and VOUT is back at its hold level by then at tt, ss_cold and ff_hot. With the bias tree feeding both the OTA and the helper (schematic), opening the branch at release kicks the OTA's bias gate by 6 mV at tt and at ss_cold, and it is back within 0.1 mV 50 ns later. The release level is the same as with the old helper (122.7 mV at tt with -3 mV forced).
 
 ## Loop margin lost to wiring in the first drawing
 The first drawing ran every m2 track over the whole row and stood the 16 um degeneration resistor upright, so every column climbed at least 9 um to its track. The mirror nodes da, db and dx carried 60 to 70 fF of wiring against 2 fF estimated, and the helper loop had 56 deg at tt (extracted, helper_loop).
