@@ -36,8 +36,10 @@ proc geometry {model w l nf side} {
         xr [expr {$nf * $pitch / 2.0 + 0.655}] yr $ring]
 }
 
-# columns, left to right: {nmos pmos vias_in_gap_after}
+# columns, left to right: {nmos pmos}
 # a device is {name model w l nf strip_nets gate_nets tie}, where tie joins strip 0 to the ring
+# XM12 and XM34 hold XM1/XM2 and XM3/XM4 as fingers in the order dummy A B B A dummy. Each dummy
+# has gate, source and drain on X, so it stays off and LVS drops it.
 set columns {
     {{XAZ1N sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA AZB} {PHIAZ} 1}
      {XAZ1P sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDDA AZB} {PHIAZ} 1}}
@@ -55,14 +57,14 @@ set columns {
      {XMPD sky130_fd_pr__pfet_01v8_lvt 1 1 1 {VDDA PBIAS} {PBIAS} 1}}
     {{XMB sky130_fd_pr__nfet_01v8 4 2 1 {VSSA IB} {IB} 1} {}}
     {{XMBP sky130_fd_pr__nfet_01v8 1 2 1 {VSSA PBIAS} {IB} 1} {}}
+    {{XTSN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {S G2} {SB} 0}
+     {XTSP sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {S G2} {SBB} 0}}
     {{XMN1 sky130_fd_pr__nfet_01v8 1 0.25 1 {VSSA D2} {G2} 1}
      {XMPL1 sky130_fd_pr__pfet_01v8_lvt 2 1 1 {VDDA D2} {PBIAS} 1}}
     {{XMN2 sky130_fd_pr__nfet_01v8 1 0.25 1 {VSSA D3} {D2} 1}
      {XMPL2 sky130_fd_pr__pfet_01v8_lvt 2 1 1 {VDDA D3} {PBIAS} 1}}
     {{XON sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA COMP} {D3} 1}
      {XOP sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDDA COMP} {D3} 1}}
-    {{XTSN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {G2 S} {SB} 0}
-     {XTSP sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {G2 S} {SBB} 0}}
     {{XTDN sky130_fd_pr__nfet_01v8_lvt 0.42 1 1 {S D2} {SB} 0}
      {XTDP sky130_fd_pr__pfet_01v8_lvt 0.42 1 1 {S D2} {SBB} 0}}
     {{XTVN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {S VMID} {SBB} 0}
@@ -86,7 +88,7 @@ set links {
     {9 P {mid c2}}
     {10 G2 {mid bottom c2}}
     {11 D2 {mid bottom}}
-    {11 D3 {top mid bottom}}
+    {12 D3 {top mid bottom}}
     {15 SBB {top mid bottom}}
     {16 PHIAZ2 {top bottom}}
     {17 SB {top mid bottom}}
@@ -282,9 +284,6 @@ getcell cmp_caz child 0 0 parent [um $caz_x]um [um $caz_y]um
 foreach link $links {
     lassign $link k net
     set link_x($net) $gap_x($k)
-    if {$k == 11} {
-        set link_x($net) [expr {$gap_x($k) + ($net eq "D2" ? -0.4 : 0.4)}]
-    }
     if {$k == 6} {
         set link_x($net) [expr {$gap_x($k) + ($net eq "X" ? -0.4 : 0.4)}]
     }

@@ -11,3 +11,15 @@ The first preamp (0.15 um pair, 0.35 um mirror) had a gain of 6.7 at ff_hot, so 
 
 ## Loop probe could not be placed from a plain deck
 The auto-zero loop closes inside the cell, and ngspice's `.probe` only reaches top-level instances. The loop bench therefore runs through a short script that copies the comparator from the signoff netlist with 0 V probes at the gates of XM2 and XMN1.
+
+## Pair dummies survived LVS
+The first layout tied the dummy fingers at the ends of the pair and the mirror to VSSA and VDDA by their gates, with source and drain on X. The comparison drops only devices whose drain, gate and source sit on one net, so it counted one extra lvt device of each type and put X in the wrong group. Each dummy gate now goes to X as well, so the dummies stay off with no gate-source voltage and are dropped.
+
+## Via enclosure on two adjacent sides
+The stub pads first gave the extra 0.03 um of metal around a via in one direction only. Both decks want 0.085 um on two adjacent sides of every via (m2.5 and via.5a), so each source and drain pad now extends outward from the device and at both ends of the via, and the tracks are 0.32 um wide.
+
+## Landings of one net too close
+Where a PMOS and an NMOS strip of the same net line up, as the drains of XMPL1 and XMN1 do, their two landings on the track were 0.12 um apart and broke the m2 spacing. They are now joined into one pad.
+
+## Top-plate via too near the bottom plate
+The first via3 from the top plates of C_AZ and C2 stood 0.38 um above the m3 bottom plate, which breaks the MIM spacing to other m3 (capm.11, 1.34 um). It now stands 1.9 um above the plate and the m4 strap runs down onto the top plate.
