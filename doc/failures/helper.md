@@ -34,4 +34,4 @@ The helper now draws 21.0 uA in phi1d and 0.008 uA in phi2 at tt (19.7 and 0.001
 
 ## Loop margin lost to wiring in the first drawing
 The first drawing ran every m2 track over the whole row and stood the 16 um degeneration resistor upright, so every column climbed at least 9 um to its track. The mirror nodes da, db and dx carried 60 to 70 fF of wiring against 2 fF estimated, and the helper loop had 56 deg at tt (extracted, helper_loop).
-Each track now spans only its own connections, each jumper sits near the middle of its net, the resistor lies along the row and the tails are drawn as two fingers, so the tracks start 4 um from the row. da and db now carry 27 fF and dx 15 fF, and the loop has 70.9, 91.8 and 52.7 deg at tt, ss_cold and ff_hot (extracted), against 81.8, 103.1 and 64.6 deg on the schematic.
+Each track now spans only its own connections, each jumper sits near the middle of its net, the resistor lies along the row and the tails are drawn as two fingers, so the tracks start 4 um from the row. da and db now carry 27 fF and dx 15 fF, and the loop had 70.9, 91.8 and 52.7 deg at tt, ss_cold and ff_hot (extracted), against 81.8, 103.1 and 64.6 deg on the schematic. With the OTA's later 30 uA tail it has 74.7, 93.9 and 59.0 deg extracted (82.7, 100.3 and 69.9 deg on the schematic).
