@@ -1,4 +1,5 @@
 * Output counts of the sequencer at time t_read: m_sum, mf_sum, n1_sum, n2_sum.
+* Sourcing it makes it the current circuit, so read device values before the call.
 * A bit that cannot be read clears ok.
 .control
 let m_sum = 0

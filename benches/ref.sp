@@ -35,6 +35,9 @@ if t_done < 0 or err_v < 0
   let ok = 0
 end
 
+* series resonance, taken before the count script replaces the current circuit
+let f_s = 1 / (2 * pi * sqrt(@lm[inductance] * @cm[capacitance]))
+
 * counts from the output bits
 let t_read = tend
 source $ROOT/benches/read_counts.ctl
@@ -63,7 +66,6 @@ if ok > 0
 end
 
 if ok > 0 and err_v < half and m_sum > 0 and mf_sum > 0
-  let f_s = 1 / (2 * pi * sqrt(@lm[inductance] * @cm[capacitance]))
   let f_meas = 50e6 * 2 * 64 / (m_sum + mf_sum)
   let f_error = (f_meas / f_s - 1) * 1e6
   let supply = -i_avg * 1e6

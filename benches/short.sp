@@ -37,6 +37,9 @@ if t_done < 0 or err_v < 0
   let ok = 0
 end
 
+* series resonance, taken before the count script replaces the current circuit
+let period_s = 2 * pi * sqrt(@lm[inductance] * @cm[capacitance])
+
 * counts from the output bits
 let t_read = tend
 source $ROOT/benches/read_counts.ctl
@@ -63,7 +66,6 @@ if ok > 0
 end
 
 if ok > 0 and err_v < half and m_sum > 0 and mf_sum > 0
-  let period_s = 2 * pi * sqrt(@lm[inductance] * @cm[capacitance])
   let period = ((r16 - r0) + (f16 - f0)) / 32
   let period_error = (period / period_s - 1) * 1e6
   let rise_error = ((r16 - r0) / 16 / period_s - 1) * 1e6
