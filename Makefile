@@ -16,16 +16,23 @@ build: seq layout
 test: build seq-bench seq-reset
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/ is run whole; each prints its own verdict.
+# Every configuration in signoff/ is run whole and prints its own verdict. They run side by
+# side, because the reference run alone holds one core for most of the whole-circuit time.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUNS := $(patsubst signoff/%.toml,build/runs/%.log,$(CONFIGS))
 
 signoff: build
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
-	@status=0; for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
-	done; exit $$status
+	@rm -rf build/runs
+	@$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) $(RUNS); status=$$?; \
+	for log in $(RUNS); do echo "== signoff run $$log"; cat $$log; done; \
+	for log in $(RUNS); do echo "$$log: $$(tail -n 1 $$log)"; done; \
+	exit $$status
+
+build/runs/%.log: signoff/%.toml
+	@mkdir -p build/runs
+	signoff run $< > $@ 2>&1
 
 ci: test signoff
 
