@@ -37,6 +37,8 @@ Vc1 c1 0 {vdd*cb1}
 Vc2 c2 0 {vdd*cb2}
 
 * front end after phi1: clamp on in phi1d, RES_P held
+* The front end is not drawn, so the deck brings its schematic as part of the fixture.
+.include cells/daerc_frontend.spice
 XFE vdda 0 exc resp vg vmid test 0 phi1d 0 daerc_frontend
 Vexc exc_src 0 0
 Rexc exc_src exc 1k

@@ -4,7 +4,16 @@
 * supplies and bias
 Vdd vdda 0 {vdd}
 Ib vdda ib 10u
-Ibh vdda ibh 10u
+
+* helper bias from a PMOS mirror output, as the bias tree gives it, so that the
+* branch really stops when the helper opens it outside phi1d
+Ibr bhr 0 10u
+XPBR bhr bhr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPBO ibh_src bhr vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vibh ibh_src ibh 0
+
+* helper supply probe
+Vhdd vdda vddh 0
 
 * VMID as the thresholds block drives it, 22 kOhm Thevenin with 40 pF
 XRM1 vdda vmid 0 sky130_fd_pr__res_high_po_0p35 l=47
@@ -24,7 +33,7 @@ Cw_phi2 phi2 0 10f
 * acts as an OTA input offset that raises VOUT.
 Vos inp vmid {vos}
 XOTA vdda 0 ib inp vg vout xm daerc_ota
-XHLP vdda 0 ibh phi1d phi2 vout vmid xm daerc_helper
+XHLP vddh 0 ibh phi1d phi2 vout vmid xm daerc_helper
 
 * C_int bank
 XCINT vdda 0 vg vout vmid c0 c1 c2 daerc_cint
@@ -33,6 +42,8 @@ Vc1 c1 0 {vdd*cb1}
 Vc2 c2 0 {vdd*cb2}
 
 * front end after phi1: clamp in phi1d, RES_P held, sensor mode
+* The front end is not drawn, so the deck brings its schematic as part of the fixture.
+.include cells/daerc_frontend.spice
 XFE vdda 0 exc resp vg vmid test 0 phi1d 0 daerc_frontend
 Vexc exc_src 0 0
 Rexc exc_src exc 1k
