@@ -17,9 +17,11 @@ XMPL2 D3 PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=
 
 * preamp
 * 8/0.3 lvt pair: weak inversion at 5 uA, gm about 110 uS, Vgs 0.45 V leaves tail headroom at VMID 0.81 V
+* Drawn as two 4 um fingers each in the order A B B A between dummies, one row with XM3/XM4 above it.
 XM1 X VTH TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM2 P A TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 4/0.5 lvt mirror: ro of 0.3 and 0.5 um devices gives a gain near 20, output pole near 30 MHz
+* Drawn as two 2 um fingers each, in the same order as the pair.
 XM3 X X VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4 P X VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
