@@ -2,6 +2,12 @@ OTA integrator loop gain, Tian's method, every C_int code in sensor and test mod
 
 .param cb0=1 cb1=0 cb2=0 tmode=0
 
+* The rest of the loop comes with the deck where a configuration lists the OTA alone.
+* signoff drops these copies for every block that the configuration lists.
+.include cells/daerc_helper.spice
+.include cells/daerc_cint.spice
+.include cells/daerc_frontend.spice
+
 * supplies and bias
 Vdd vdda 0 {vdd}
 Ib vdda ib 10u

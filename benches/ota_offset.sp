@@ -1,5 +1,8 @@
 OTA systematic input offset, unity-gain follower at VMID
 
+* helper as fixture where the configuration lists the OTA alone
+.include cells/daerc_helper.spice
+
 * supplies and bias
 Vdd vdda 0 {vdd}
 Ib vdda ib 10u

@@ -27,5 +27,5 @@ XM6 OUT XM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4.9 l=0.5 ad=1.421 as=1.421 p
 
 * Miller compensation
 XRZ XM cz VSSA sky130_fd_pr__res_high_po_0p35 l=36 $ 103 squares, 34 kOhm, LHP zero 1/(2 pi Cc (Rz - 1/gm6)) near 31 MHz, by the code-7 crossover
-XCC cz OUT sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3 $ 2 fF/um2 x 86 um2 = 0.173 pF for gm1/Cc, top plate on cz, bottom plate and its substrate load on OUT
+XCC cz OUT sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05 $ 2 fF/um2 x 82 um2 = 0.164 pF, 0.172 pF with the 8 fF of its drawn cz route over OUT, for gm1/Cc; top plate on cz, bottom plate and its substrate load on OUT
 .ends daerc_ota
