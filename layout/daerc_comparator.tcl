@@ -94,7 +94,7 @@ set links {
     {17 SB {top mid bottom}}
 }
 
-# tracks, listed from the device row outwards
+# tracks, from the device row outwards (mid: from the PMOS row down)
 # A and G2 sit between quiet nets, away from the switch drives, D2, D3 and COMP.
 set order(top) {X PBIAS AZ AZB D3 SB SBB PHIAZ PHIAZ2 VDDA}
 set order(mid) {VDDA PBIAS X TAIL P M A VMID G2 S IB COMP D3 D2 AZB AZ SBB SB}
