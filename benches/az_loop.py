@@ -5,11 +5,13 @@ import re
 import subprocess
 import sys
 
-PROBES = {"XM2": ("A", "vprobe_az"), "XMN1": ("G2", "vprobe_cs")}
+PROBES = {"A": "vprobe_az", "G2": "vprobe_cs"}
 
 
 # Both loops close inside the cell and ngspice's .probe reaches top-level instances only,
-# so we copy the cell under a new name and open the two gates through 0 V sources.
+# so we copy the cell under a new name and open the gates on A and G2 through 0 V sources.
+# Gates are found by node, because the extracted netlist renumbers devices and splits
+# the preamp's XM2 into fingers.
 def probed_comparator(netlist):
     match = re.search(r"^\.subckt\s+daerc_comparator\b.*?^\.ends\b[^\n]*", netlist,
                       re.IGNORECASE | re.MULTILINE | re.DOTALL)
@@ -19,21 +21,20 @@ def probed_comparator(netlist):
     lines[0] = re.sub(r"daerc_comparator", "daerc_comparator_probed", lines[0], count=1, flags=re.I)
     found = set()
     out = []
-    for line in lines:
+    for line in lines[:-1]:
         tokens = line.split()
-        name = tokens[0].upper() if tokens else ""
-        if name in PROBES:
-            node, source = PROBES[name]
-            if tokens[2].upper() != node:
-                sys.exit(f"az_loop: {name} gate is {tokens[2]}, expected {node}")
-            tokens[2] = f"{node}_PROBE"
-            out.append(" ".join(tokens))
-            out.append(f"{source} {node} {node}_PROBE dc 0 ac 0")
-            found.add(name)
-        else:
-            out.append(line)
+        is_fet = len(tokens) > 5 and tokens[0][:1].upper() == "X" and "fet" in tokens[5].lower()
+        gate = tokens[2].upper() if is_fet else ""
+        if gate in PROBES:
+            tokens[2] = f"{gate}_PROBE"
+            found.add(gate)
+            line = " ".join(tokens)
+        out.append(line)
     if found != set(PROBES):
-        sys.exit(f"az_loop: probe devices missing: {set(PROBES) - found}")
+        sys.exit(f"az_loop: no transistor gate on {set(PROBES) - found}")
+    for node, source in PROBES.items():
+        out.append(f"{source} {node} {node}_PROBE dc 0 ac 0")
+    out.append(lines[-1])
     return "\n".join(out) + "\n"
 
 

@@ -57,6 +57,11 @@ let tph = 180/pi*cph(t)
 let dc_gain = tmag[0]
 meas ac fu when tmag=0 fall=1
 meas ac phu find tph when tmag=0 fall=1
+* phase taken modulo 360 into (-360, 0], since cph may start a turn away
+let phu = phu - 360*floor(phu/360)
+if phu > 0
+  let phu = phu - 360
+end
 let pm = 180 + phu
 echo "pm = $&pm"
 echo "az_dc_gain_db = $&dc_gain"
@@ -76,6 +81,10 @@ let t2mag = db(t2)
 let t2ph = 180/pi*cph(t2)
 meas ac fu2 when t2mag=0 fall=1
 meas ac phu2 find t2ph when t2mag=0 fall=1
+let phu2 = phu2 - 360*floor(phu2/360)
+if phu2 > 0
+  let phu2 = phu2 - 360
+end
 let cspm = 180 + phu2
 echo "cs_pm = $&cspm"
 .endc

@@ -19,6 +19,9 @@ vssa vssa 0 0
 ibias ibias 0 10u
 ven en_src 0 {vdd}
 ren en_src en 1k
+* Bias and thresholds are not drawn, so the deck brings their schematics as fixture.
+.include cells/daerc_bias.spice
+.include cells/daerc_thresholds.spice
 xbias vdda vssa ibias en ib_ota ib_hlp ib_cmp daerc_bias
 * stand-ins for the OTA and helper bias diodes
 xdota ib_ota ib_ota vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
