@@ -3,29 +3,29 @@
 
 * bias mirror, 10 uA per 6/2 unit
 XMB IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10 uA at W/L 3, Vov about 0.16 V
-XMT1 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 units, 30 uA tail for gm3 and the mirror pole, each unit its own mismatch draw
+XMT1 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 4 units, 40 uA tail, gm3 98 uS puts the mirror pole above the crossover; each unit its own mismatch draw
 XMT2 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMT3 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM7A OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 5 units, 50 uA, Vdsat 0.16 V under the 0.25 V swing limit, L 2 for gain
+XMT4 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM7A OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 4 units, 40 uA, Vdsat 0.16 V under the 0.25 V swing limit, L 2 for gain
 XM7B OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM7C OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM7D OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM7E OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * input pair, drawn as 4 fingers of 10 um each
-XM1 XM INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ WL 80 um2, 7.7 mV.um/sqrt(80) = 0.86 mV pair sigma; 0.38 uA/um, gm/Id 19, gm1 275 uS
+XM1 XM INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ WL 80 um2, 7.7 mV.um/sqrt(80) = 0.86 mV pair sigma; 0.5 uA/um, gm/Id 17, gm1 342 uS
 XM2 mir INN tail VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XM1
 
 * mirror load, drawn as 2 fingers of 4 um each
-XM3 mir mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 2 for matching, 15.4 mV.um/4 x 82u/275u = 1.15 mV input-referred, 3 sigma with the pair 4.3 mV
+XM3 mir mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 2 for matching, 15.4 mV.um/4 x 98u/342u = 1.10 mV input-referred, 3 sigma with the pair 4.2 mV
 XM4 XM mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ equal to XM3, since XM rests at the level of mir
 
 * second stage
 * XM6 is sized for a gate-source voltage equal to XM3's, not for equal W/L per current. At L 0.5
-* the lvt threshold is about 0.2 V lower than at L 2, so XM6 runs at 5.5 times XM3's current per um.
-XM6 OUT XM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4.9 l=0.5 ad=1.421 as=1.421 pd=10.38 ps=10.38 $ 50 uA at 10.2 uA/um, VSG 0.83 V against XM3's 0.84 V at tt, gm6 0.24 mS, small gate load on XM
+* the lvt threshold is about 0.2 V lower than at L 2, so XM6 runs at 5.2 times XM3's current per um.
+XM6 OUT XM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3.06 l=0.5 ad=0.887 as=0.887 pd=6.7 ps=6.7 $ 40 uA at 13 uA/um, VSG 0.88 V against XM3's 0.90 V at tt, gm6 0.17 mS, small gate load on XM
 
 * Miller compensation
-XRZ XM cz VSSA sky130_fd_pr__res_high_po_0p35 l=36 $ 103 squares, 34 kOhm, LHP zero 1/(2 pi Cc (Rz - 1/gm6)) near 31 MHz, by the code-7 crossover
-XCC cz OUT sky130_fd_pr__cap_mim_m3_1 w=9.05 l=9.05 $ 2 fF/um2 x 82 um2 = 0.164 pF, 0.172 pF with the 8 fF of its drawn cz route over OUT, for gm1/Cc; top plate on cz, bottom plate and its substrate load on OUT
+XRZ XM cz VSSA sky130_fd_pr__res_high_po_0p35 l=38 $ 109 squares, 36 kOhm, LHP zero 1/(2 pi Cc (Rz - 1/gm6)) near 27 MHz, below the code-7 crossover
+XCC cz OUT sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64 $ 2 fF/um2 x 93 um2 = 0.186 pF, 0.194 pF with the 8 fF of its drawn cz route over OUT, for gm1/Cc; top plate on cz, bottom plate and its substrate load on OUT
 .ends daerc_ota

@@ -144,9 +144,11 @@ proc pin {name channel} {
 device ota_pair sky130_fd_pr__nfet_01v8_lvt {w 10 l 2 nf 10 topc 0 botc 1}
 device ota_sink sky130_fd_pr__nfet_01v8 {w 3 l 2 nf 20 topc 0 botc 1}
 device ota_load sky130_fd_pr__pfet_01v8_lvt {w 2 l 2 nf 10 topc 1 botc 0}
-device ota_second sky130_fd_pr__pfet_01v8_lvt {w 4.9 l 0.5 nf 1 topc 1 botc 0}
-device ota_rz sky130_fd_pr__res_high_po_0p35 {l 36}
-set cc_size 9.05
+set second_w 3.06
+device ota_second sky130_fd_pr__pfet_01v8_lvt [list w $second_w l 0.5 nf 1 topc 1 botc 0]
+set rz_length 38
+device ota_rz sky130_fd_pr__res_high_po_0p35 [list l $rz_length]
+set cc_size 9.64
 device ota_cc sky130_fd_pr__cap_mim_m3_1 [list w $cc_size l $cc_size]
 
 load daerc_ota -silent
@@ -183,10 +185,10 @@ transistor ota_pair $pair_x 0 n 10 2 \
     {tail tail XM tail mir tail mir tail XM tail tail} \
     {tail INP INP INN INN INN INN INP INP tail} VSSA
 
-# Sink units of two fingers each, in the order XM7 XMT XM7 XM7 XMB XMT XMT XM7 XM7, so that
+# Sink units of two fingers each, in the order XM7 XMT XM7 XMT XMB XMT XM7 XMT XM7, so that
 # the tail, the second stage and the diode share one centroid. Dummies at both ends.
 set sink_x [expr {$pair_x + 12.105 + 1.5 + 23.555}]
-set drains {OUT tail OUT OUT IB tail tail OUT OUT}
+set drains {OUT tail OUT tail IB tail OUT tail OUT}
 set strips {VSSA VSSA}
 foreach drain $drains {
     lappend strips $drain VSSA
@@ -202,15 +204,15 @@ transistor ota_load $pair_x $load_y p 2 2 \
     {VDDA VDDA mir VDDA XM VDDA XM VDDA mir VDDA VDDA} \
     {VDDA mir mir mir mir mir mir mir mir VDDA} VDDA
 set second_x 31.0
-transistor ota_second $second_x [expr {$base(C) + 0.8 + 3.19}] p 4.9 0.5 {VDDA OUT} {XM} VDDA
+transistor ota_second $second_x [expr {$base(C) + 0.8 + $second_w / 2.0 + 0.74}] p $second_w 0.5 {VDDA OUT} {XM} VDDA
 
 # Rz under channel B, turned to lie along x, its left end on XM and its right end on cz
-set rz_x 21.41
+set rz_x [expr {0.5 + $rz_length / 2.0 + 2.91}]
 set rz_y [expr {[track B VSSA] - 2.0}]
 box [um $rz_x] [um $rz_y] [um $rz_x] [um $rz_y]
 getcell ota_rz 90 child 0 0 parent [um $rz_x] [um $rz_y]
-set rz_left [expr {$rz_x - 19.0}]
-set rz_right [expr {$rz_x + 19.0}]
+set rz_left [expr {$rz_x - $rz_length / 2.0 - 1.0}]
+set rz_right [expr {$rz_x + $rz_length / 2.0 + 1.0}]
 foreach end [list $rz_left $rz_right] {
     via1 $end $rz_y
     via2 $end $rz_y
