@@ -11,6 +11,18 @@ We raised Rz to 24.5 kOhm so that the left-half-plane zero lands on the second p
 ## Systematic offset from unequal drain voltages
 With a 4/4 mirror load, mir sat 0.5 V below XM, and the drain-voltage difference across the pair and the load gave about 5 mV of systematic input offset. After release this moved VOUT by 168 mV at code 1.
 The load went to 8/2, which brings mir within 0.2 V of XM. The release step fell to 70 mV at tt. The random offset rose to 4.6 mV (3 sigma), which is above the 3 mV target.
+XM4 was later made 6% wider than XM3 to cancel the remaining 0.2 V difference. That trim only held where the difference and the output conductances matched its design point, and the ota_offset bench (follower at VMID, schematic) gave -1.04 mV at ss_hot_lowv.
+
+## Systematic offset trim replaced by a matched second stage
+The cause of the offset above is that XM rests where XM6 needs its gate-source voltage, while mir rests at XM3's. We now size XM6 for the same gate-source voltage as XM3 at their currents, so XM sits within 45 mV of mir at every corner and crossing and XM4 equals XM3. The two devices have different lengths, and the lvt threshold at L 0.5 is about 0.2 V below the one at L 2. Equal current per um therefore does not give equal voltages, and XM6 runs at about 5 times XM3's current per um. The threshold difference tracks within 25 mV over the corners, which is worth about 0.3 mV of input offset.
+The first matched versions lost 8 to 15 deg of loop margin. A wider mirror (12/2 or 16/2) lowered the mirror pole, and a longer or wider XM6 loaded XM. The worst case (code 7, test mode, crossover near 35 MHz) is set mostly by the mirror pole, so we kept the 8/2 mirror and raised the tail from 20 to 40 uA, which raises gm3. The second stage went from 50 to 40 uA with XM6 at 3.06/0.5, so the OTA draws 80 uA, 10 uA more than before. Rz (l 38 um) and Cc (9.64 um square) were then set for the margin at ss_cold_lowrc and for the gain at 1 MHz.
+The offset is now -0.11 to 0.46 mV over the three corners and the five crossings (ota_offset, schematic) and the random offset is 3.7 mV (3 sigma of 100 samples at tt, against 3.6 mV for the earlier cut with the same samples). The margin at every corner and crossing is 55.8 deg or more on the schematic, where the earlier cut had 45.0 deg at ss_cold_lowrc. One side effect is that the helper has to cancel a larger gm1 times the forced offset, so the held level with +-3 mV forced rose from 25 to 37 mV at tt (release_offset, schematic).
+
+## Pair dummies counted as a device
+The input pair's end dummies first had both strips on the tail and their gates on VSSA. LVS saw them as a third nfet_01v8_lvt, because only a device with every terminal on one net is dropped. Their gates now go to the tail as well.
+
+## Gain at 1 MHz lower after extraction
+The m4 route from Rz to the top plate of Cc passes over the OUT bottom plate and adds 8 fF in parallel with Cc, so the extracted gain at 1 MHz came out 0.4 dB below the schematic. The MIM was made smaller by that amount.
 
 ## Loop margin at ss_cold set by the switches around VG and VOUT
 At ss_cold (1.62 V, -20 C) the ota_loop testbench gives only 20 deg, although the amplifier itself is faster there than at tt. The C_int group switches and the C_rep switch are transmission gates at mid-rail. At ss_cold their pfet_01v8 halves are off and the nfet_01v8 halves are barely on. The 10 to 20 kOhm in series with C_int adds lag in the feedback path. In test mode the switch cuts C_rep off above about 10 MHz, so the feedback factor rises and the crossover moves to 70 MHz.
