@@ -155,3 +155,100 @@ simulated by the reviewer. Each was then run in the shortest bench that shows it
      - Every model error and the agreement figure will be the largest absolute value over
        the cases, with a test in which the worst error is negative.
      - model rows, not built yet (on the pending list)
+
+Review of the first landing
+---------------------------
+
+The whole circuit at three corners, its cells, decks and failure notes were read, and CI was
+run on a clean clone. Each finding was then run in the shortest bench that shows it. Figures
+are from ``signoff sim`` on the schematic unless they say extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the resonator at rest and the integrator released, VOUT drifts 127 µV/µs at ff_hot
+       and code 1 (19 pA out of VG). Auto-zero stores the level at the end of the prime's settle
+       and each count starts at its own release, so at 256 µs of settle the stored threshold
+       sits 14 to 28 mV from the counted centre, and the Q error grows by about 1% per mV.
+     - serious
+     - Every junction on VG now faces VMID, the replica of the virtual ground: the clamp and
+       C_rep switch nfets sit in isolated p-wells on VMID and rep_mid, the clamp pfet's n-well
+       is on VMID, and the park switch is a single low-Vt nfet. The drift is 2.2, 1.0 and
+       0.8 µV/µs at ff_hot, tt and ss_cold, and at most 2.0 µV/µs at the crossings. At Q 600
+       (1.5 ms of settle at 1 MHz) 2.2 µV/µs still moves the stored level 3.3 mV at code 1 and
+       1.7 mV at code 2 from the counted centre, about 3% and 2% of Q at the 50 mV tap. The
+       model will carry that term.
+     - ``drift`` bench, project row ``integrator_drift`` (±10 µV/µs, every corner)
+   * - 2
+     - ``c0`` of cap_mim_m3_1 is the top plate in the kit's extraction and in LVS. The C_int
+       units, C_test and C_rep had their m3 bottom plates on VG.
+     - moderate
+     - Top plates on VG in all three. The drawn bank confirms the orientation through LVS.
+       ``ota_loop`` at tt gives 63.5° on the schematic and 59.7° on the extracted OTA; the
+       short case at tt gives 305 ppm on the schematic after the change.
+     - ``ota_loop``; ``short_period_error``; LVS of ``daerc_cint``
+   * - 3
+     - The start-up figure referred the 95% point to the start of a 10 µs VDDA ramp, so it
+       mostly measured the ramp.
+     - moderate
+     - The supply event now counts from VDDA at 95%. Every branch reaches 95% 2.4 µs before
+       VDDA does, so the worst figure is the EN event, 25 ns at every corner and crossing.
+     - ``startup``, row ``bias_startup``
+   * - 4
+     - The helper's 10 µA bias branch flowed in ϕ2 although the helper is off.
+     - minor
+     - A switch in series with the helper's IB diode opens outside ϕ1d. The helper draws
+       21.2 µA in ϕ1d with its IB branch and 8 nA in ϕ2 at tt (0.66 µA of low-Vt leakage at
+       ff_hot). Its hold level with ±3 mV forced is 35 mV at ss_cold on the extracted helper.
+     - ``release_offset``; ``supply_current``
+   * - 5
+     - XM4 was 6% wider than XM3 to cancel a drain-voltage difference that changes with the
+       corner. It left −1.04 mV at ss_hot_lowv.
+     - moderate
+     - XM6 is sized to XM3's gate-source voltage at their currents, so XM rests within 45 mV of
+       mir, and XM4 equals XM3. The systematic offset is −0.11 to 0.46 mV over the corners and
+       crossings (``ota_offset``). The tail went to 40 µA and the second stage to 40 µA to keep
+       the mirror pole away, which gives 59.7, 56.7 and 56.6° on the extracted OTA.
+     - ``ota_offset`` (printed); ``ota_phase_margin``
+   * - 6
+     - The release level is about 38 times the OTA offset at code 1, and the OTA's random offset
+       reaches several mV.
+     - serious
+     - Run first, as asked: 20 mismatch samples at ss_cold with no forced offset give a release
+       level of −77 to 81 mV at code 1 and −47 to 54 mV at code 2. With the reference
+       amplitude (180 mV at code 2) and its 17% centre offset the peak keeps 58 mV of swing at
+       code 1 and 296 mV at code 2. The ring-down does not clip, so the integrator is not
+       changed to hold VG at the OTA's balance point. ``release_level_offset`` stays pending.
+     - ``release_mismatch``, stretch row ``release_headroom_code1`` (20 samples)
+   * - 7
+     - One short-case run lost ϕAZ and was not reproduced.
+     - moderate
+     - The d_cosim code model in ngspice's own source says it has no support for abandoning a
+       time step. It queues each input change and hands it to the co-simulator only when the
+       analog step is accepted, drops queued inputs beyond a step that failed, and truncates
+       the step with a temporary breakpoint when the co-simulator answers late. Where that
+       breakpoint cannot be placed it prints a warning (impossible delay, event in the past,
+       time behind vtime). A rejected step by itself therefore does not lose an event, but a
+       late answer can. Every whole-circuit run now counts those warnings after the run and
+       holds them at zero. Five repeats of the short case at ss_cold and at ff_hot gave the
+       same counts and figures each time.
+     - rows ``short_cosim_warnings``, ``testmode_cosim_warnings``, ``ref_cosim_warnings``,
+       ``cosim_smoke_count``
+   * - 8
+     - Loose ends: two decks in no configuration, the count-reading loop written out three
+       times, the series resonance typed in, and a short case that starts from rest.
+     - minor
+     - ``cosim_smoke`` and ``ota_block`` run in the configuration. One control script reads
+       the counts for the reference, short and test-mode decks, and the decks take L_m and C_m
+       from the netlist. The short case still starts from rest: its counted ring-down always
+       follows a settle wait and its own excitation of 32 periods (four time constants, 98% of
+       the steady state), so an initial condition at t = 0 would decay for 1.5 time constants
+       before the prime and change no counted figure.
+     - ``short``; ``ref``; ``testmode``; ``cosim_smoke``

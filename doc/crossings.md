@@ -1,0 +1,48 @@
+# Crossings
+
+The locked corners are tt, ss_cold (ss, 1.62 V, -20 C, high res and cap) and ff_hot (ff, 1.98 V, 85 C, low res and cap). The specification's ranges also allow the crossings below, so each block's shortest bench was run once at each of them, outside CI.
+
+| Crossing | Process | VDDA | Temperature | Res and cap |
+|---|---|---|---|---|
+| ff_hot_lowv | ff | 1.62 V | 85 C | low |
+| ss_cold_lowrc | ss | 1.62 V | -20 C | low |
+| ff_hot_highrc | ff | 1.98 V | 85 C | high |
+| ss_hot_lowv | ss | 1.62 V | 85 C | high |
+| ff_cold | ff | 1.98 V | -20 C | low |
+
+`make crossings` writes, for each project configuration, one under `build/crossings/`, with these corners and no rows, and each bench was run as `signoff sim build/crossings/daerc.toml BENCH --corner NAME`. The configuration takes the cells as `signoff/daerc.toml` lists them, so the OTA, helper, C_int bank and comparator were simulated as their extracted layouts and the rest as schematics.
+
+## Block benches, extracted core
+
+Run on the cells of commit 2ef6542, nominal devices. ss_cold is repeated for comparison.
+
+| Bench and figure | Limit | ss_cold | ff_hot_lowv | ss_cold_lowrc | ff_hot_highrc | ss_hot_lowv | ff_cold |
+|---|---|---|---|---|---|---|---|
+| `ota_loop` pm_deg | 45 min | 53.4 | 51.8 | 47.7 | 60.7 | 59.5 | 50.9 |
+| `ota_loop` gain_1mhz_db | | 45.4 | 45.3 | 47.4 | 43.7 | 43.5 | 47.9 |
+| `helper_loop` pm_deg | 45 min | 91.4 | 66.2 | 81.2 | 68.3 | 78.9 | 65.1 |
+| `az_loop` pm_deg | 45 min | 50.4 | 76.0 | 49.8 | 82.6 | 66.8 | 83.8 |
+| `startup` time_us | 10 max | 0.025 | 0.026 | 0.025 | 0.026 | 0.026 | 0.023 |
+| `drift` uV/us, worst code | 10 (project) | 0.85 | 0.51 | 0.76 | 0.82 | 0.92 | 0.87 |
+| `taps` tap_ratio | 4 +- 0.5% | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 |
+| `comparator_delay` delay_drift_ns | 8 (budget) | 5.2 | 3.1 | 5.2 | 1.5 | 5.2 | 2.5 |
+| `release_offset` release_max_mv | 100 (pending) | 131 | 139 | 145 | 120 | 133 | 144 |
+
+Every locked loop holds at every crossing. The thinnest margins are the OTA loop at ss_cold_lowrc (47.7 deg) and the comparator's self-bias loop at ss_cold and ss_cold_lowrc (50.4 and 49.8 deg), both set by low-Vt switches and mirrors that are slow at -20 C. The release level misses its 100 mV project row at every crossing, as it does at the locked corners (see the pending list).
+
+## Drawn cells on their own
+
+These come from the helpers' runs while each cell was designed and drawn.
+
+| Figure | ss_cold | ff_hot_lowv | ss_cold_lowrc | ff_hot_highrc | ss_hot_lowv | ff_cold |
+|---|---|---|---|---|---|---|
+| OTA systematic offset, mV (`ota_offset`, schematic) | 0.05 | 0.18 | 0.05 | 0.30 | -0.11 | 0.46 |
+| Comparator residual, mV (`offset`, schematic) | 0.19 | -0.20 | 0.19 | -0.19 | -0.19 | -0.19 |
+| Comparator droop, mV (`offset`, schematic) | -0.08 | 0.20 | -0.11 | 0.20 | 0.10 | 0.00 |
+| C_int span_ratio (`cint_bank`, extracted) | 6.988 | 6.994 | 6.988 | 6.996 | 6.994 | 6.994 |
+
+The comparator residual on the extracted cell stays within +-0.39 mV at every crossing, against the specification's 3 mV. The offset bench resolves about 0.2 mV, so these residuals sit at its floor.
+
+## Not run at the crossings
+
+The whole-circuit decks (ref, short, testmode, absent) and the mismatch samples were run at the locked corners only. The ss_cold column repeats the locked corner.
