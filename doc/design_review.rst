@@ -221,11 +221,15 @@ are from ``signoff sim`` on the schematic unless they say extracted.
      - The release level is about 38 times the OTA offset at code 1, and the OTA's random offset
        reaches several mV.
      - serious
-     - Run first, as asked: 20 mismatch samples at ss_cold with no forced offset give a release
-       level of −77 to 81 mV at code 1 and −47 to 54 mV at code 2. With the reference
-       amplitude (180 mV at code 2) and its 17% centre offset the peak keeps 58 mV of swing at
-       code 1 and 296 mV at code 2. The ring-down does not clip, so the integrator is not
-       changed to hold VG at the OTA's balance point. ``release_level_offset`` stays pending.
+     - Run first: 20 mismatch samples at ss_cold with no forced offset, on the extracted
+       core, give a release level of −133 to 106 mV at code 1 (σ 55 mV) and −89 to 69 mV at
+       code 2. With the reference amplitude (180 mV at code 2) and its 17% centre offset the
+       peak keeps 6 to 138 mV of swing at code 1 and 260 to 348 mV at code 2, so none of the
+       samples clips. At 3σ the code-1 level reaches about 165 mV and its peak would pass the
+       swing limit by about 26 mV, while code 2 keeps about 240 mV. The best-code rule of the
+       model therefore picks code 2 for the reference case. Holding VG at the OTA's balance
+       point needs a reset path that is stable with C_p on it, which is an architecture change
+       with its own review, so it is not made here. ``release_level_offset`` stays pending.
      - ``release_mismatch``, stretch row ``release_headroom_code1`` (20 samples)
    * - 7
      - One short-case run lost ϕAZ and was not reproduced.
