@@ -4,7 +4,7 @@ DAERC is a ring-down readout IP for a piezoelectric MEMS gas sensor, on SKY130 a
 
     f = f_clk * 2N / (M + MF)        Q = pi * (N1 - N2) / ln(V2 / V1)
 
-All analog blocks run from VDDA and are biased from one 10 uA bench current. Every block is a first-cut transistor schematic with junction areas and estimated wire loads; none is drawn yet.
+All analog blocks run from VDDA and are biased from one 10 uA bench current. The core (OTA, helper, C_int bank and comparator) is drawn in Magic, and every whole-circuit run simulates its extracted layout. The bias tree, thresholds and front end are transistor schematics with junction areas and estimated wire loads.
 
 ## Block diagram
 
@@ -22,18 +22,20 @@ All analog blocks run from VDDA and are biased from one 10 uA bench current. Eve
  CLK, pins --> sequencer (SystemVerilog) --> phi1 phi1d phi2 phiAZ phiAZ2 TAP DRV READY ; M MF N1 N2 SDO
 ```
 
-| Block | File | Current at tt |
-|---|---|---|
-| Bias tree, start-up, EN | `cells/daerc_bias.spice` | 15 uA (plan) |
-| Threshold divider, VMID decoupling, tap mux | `cells/daerc_thresholds.spice` | 20 uA (plan) |
-| Two-stage Miller OTA, nfet_01v8_lvt pair | `cells/daerc_ota.spice` | 80 uA |
-| Precharge helper, pfet_01v8_lvt pair | `cells/daerc_helper.spice` | 10.2 uA in phi1d |
-| C_int bank, 7 x 0.15 pF in groups 1, 2, 4 | `cells/daerc_cint.spice` | 0 |
-| Excitation, hold, clamp, TEST path, C_rep | `cells/daerc_frontend.spice` | 0 |
-| Auto-zeroed comparator | `cells/daerc_comparator.spice` | 34 uA |
-| Sequencer | `rtl/daerc_sequencer.sv` | logic supply |
+| Block | File | Layout | Current at tt |
+|---|---|---|---|
+| Bias tree, start-up, EN | `cells/daerc_bias.spice` | not drawn | 15 uA (plan) |
+| Threshold divider, VMID decoupling, tap mux | `cells/daerc_thresholds.spice` | not drawn | 20 uA |
+| Two-stage Miller OTA, nfet_01v8_lvt pair | `cells/daerc_ota.spice` | `layout/daerc_ota.tcl` | 80 uA |
+| Precharge helper, pfet_01v8_lvt pair | `cells/daerc_helper.spice` | `layout/daerc_helper.tcl` | 21 uA in phi1d, 8 nA in phi2 |
+| C_int bank, 7 x 0.15 pF in groups 1, 2, 4 | `cells/daerc_cint.spice` | `layout/daerc_cint.tcl` | 0 |
+| Excitation, hold, clamp, TEST path, C_rep | `cells/daerc_frontend.spice` | not drawn | 0 |
+| Auto-zeroed comparator | `cells/daerc_comparator.spice` | `layout/daerc_comparator.tcl` | 34 uA |
+| Sequencer | `rtl/daerc_sequencer.sv` | | logic supply |
 
-The currents of the OTA, helper and comparator come from their block benches, run at tt on the schematic while they were designed (`signoff sim`). The bias and threshold figures are the plan's budgets, not measured.
+The currents come from the block benches at tt (`ota_block`, `release_offset`, which counts the helper's IB branch, and the offset bench), the divider's from its 90 kOhm string. The bias figure is the plan's budget.
+
+The drawn cells are matched as follows. The OTA's input pair is one ten-finger device in the order AABBBBAA with dummies, its mirror the same, and its tail, bias and output sinks share one common-centroid row. The C_int bank is a 5 x 5 array of units with the groups 4 2 4 / D 1 D / 4 2 4 in the middle and a ring of dummies, VG on metal 5 leaving away from VOUT. The comparator's pair and mirror are interdigitated with dummies, and C_AZ and C2 have their top plates on A and G2. The helper's pair is split ABBA. `make layout-png` draws the pictures in `doc/layout/`.
 
 `cells/daerc_integrator.spice` and `cells/daerc_core.spice` connect the blocks; the decks include them. The whole-circuit decks share `benches/whole.inc`, which runs the sequencer inside ngspice through d_cosim (Icarus), with one input and one output vector, CLK through 50 Ohm and every sequencer output through 200 Ohm into its gate load.
 
@@ -93,23 +95,36 @@ Not run yet: the Python model and every model row, the .noise estimate of the co
 
 ## Building and testing
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with NumPy and pytest, GNU make, and `signoff`, the sign-off command, which the project needs and does not contain. The test command is
+The tools are ngspice 45 with d_cosim, Icarus Verilog 13, Magic and KLayout with the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, GNU make, and `signoff`, the sign-off command, which the project needs and does not contain. The test command is
 
     make ci
 
-It builds the sequencer image for d_cosim, runs the sequencer bench, the reset test and pytest (`make test`), then `signoff run signoff/daerc.toml`, whose last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints. `.ci/run` installs what the project uses and calls `make ci`.
+It builds the sequencer image for d_cosim and the GDS of the four drawn cells from their scripts (`make layout`), runs the sequencer bench, the reset test and pytest (`make test`), and then runs `signoff run` on every configuration in `signoff/` side by side, each whole. Each log is printed, followed by one verdict line a configuration. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints first. `.ci/run` installs what the project uses and calls `make ci`.
 
-While designing, `signoff sim signoff/daerc.toml BENCH --corner tt` runs one bench. The reference run simulates 610 us and takes about 17 CPU minutes; the short case and test mode take about 6 minutes each per corner.
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/daerc.toml` | models | every row of the specification on the whole circuit and the block benches, with the drawn cells extracted |
+| `signoff/daerc_ota.toml` | analog | DRC, LVS and `ota_loop` on the drawn OTA (with the drawn helper and bank) |
+| `signoff/daerc_helper.toml` | analog | DRC, LVS and `helper_loop` on the drawn helper (with the drawn OTA and bank) |
+| `signoff/daerc_cint.toml` | analog | DRC, LVS and `cint_bank` (C at code 7 over code 1) |
+| `signoff/daerc_comparator.toml` | analog | DRC, LVS and `offset` over 20 fixed-seed samples |
+
+The block decks include the schematics of the blocks that are not drawn yet (front end, bias, thresholds) as part of their fixture, so that an analog configuration lists its drawn cells alone. Where a configuration lists such a block as a cell, signoff drops the deck's copy and uses its own.
+
+While designing, `signoff sim signoff/daerc.toml BENCH --corner tt` runs one bench. `make crossings` writes configurations with the crossings beyond the locked corners under `build/crossings/` (see `doc/crossings.md`). The reference run simulates 610 us; with the extracted core it is the longest job of CI.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `cells/` | block schematics, one subcircuit each |
-| `benches/` | ngspice decks and the sequencer bench scripts |
+| `layout/` | one Magic script a drawn cell, and the PNG script |
+| `benches/` | ngspice decks, their shared fixtures, and the sequencer bench scripts |
 | `rtl/` | sequencer |
-| `tests/` | sequencer benches in SystemVerilog and pytest of the count reduction |
-| `daerc/` | count reduction in Python |
-| `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
+| `tests/` | sequencer benches in SystemVerilog, pytest of the count reduction and of the d_cosim log check |
+| `daerc/` | count reduction and the d_cosim log check in Python |
+| `signoff/` | sign-off configurations, the copies of the locked limits, and the pending list |
 | `doc/design_review.rst` | review findings and what covers them |
+| `doc/crossings.md` | block benches at the crossings |
+| `doc/layout/` | pictures of the drawn cells |
 | `doc/failures/` | design failures met on the way, with cause and fix |
