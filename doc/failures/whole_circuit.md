@@ -13,7 +13,9 @@ In test mode the count and the no-edge timer started at READY. A tester applies 
 The sequencer now waits after READY for a second START, which says that the tone is on, and ignores COMP until then.
 
 ## PHIAZ missing in one whole-circuit run
-In one run of the short case (a copy that also wrote waveforms) PHIAZ never reached the comparator, although PHIAZ2 did, and the count ended with ERR. Four later runs of the same deck, two of them with one ngspice thread, gave PHIAZ at the digital and the analog node and the same count (314 ppm). We could not reproduce it, so the cause is not known. d_cosim cannot abandon a time step once the co-simulation has moved on, and that run did not set `num_threads`. Every deck now sets one thread.
+In one run of the short case (a copy that also wrote waveforms, with several ngspice threads) PHIAZ never reached the comparator, although PHIAZ2 did, and the count ended with ERR. Four later runs of the same deck gave PHIAZ at the digital and the analog node and the same count (314 ppm).
+The d_cosim code model in ngspice's own source states that it has no support for abandoning a time step. It queues every input change and passes it to the co-simulator only once the analog step has been accepted, and drops queued inputs beyond a step that failed, so a rejected step alone does not lose an event. What it cannot undo is an answer of the co-simulator that comes later than the step allows. It then truncates the step with a temporary breakpoint, and where that cannot be placed it prints a warning (an output with impossible delay, an event in the past, XSPICE time behind vtime). Every whole-circuit deck therefore counts these warnings after its run (`daerc/cosim_log.py`), and the rows `short_cosim_warnings`, `testmode_cosim_warnings` and `ref_cosim_warnings` hold them at zero, so a run that may have lost a phase fails CI instead of passing with a wrong count.
+The short case was run five times at ss_cold and five times at ff_hot outside CI (schematic core of commit 0e22a52, one thread each). Every run gave the same counts and figures (308.21 ppm at ss_cold, 345.75 ppm at ff_hot) and no warning. With one thread a run is deterministic, so the lost phase has not been seen again since every deck set one thread.
 
 ## VOUT ramped at ff_hot after the prime
 At ff_hot the short case ended with ERR. After the prime release VOUT ramped down by about 7 mV/us and had moved 460 mV by auto-zero, so the stored threshold lay far below the centre of the frequency ring-down. The cause was C_rep's bottom plate, which floated outside test mode once its switch had moved to the ground end. The start-up step left it at -0.2 V, and its junction current flowed through C_rep into the virtual ground (about 1.3 nA at 85 C).
