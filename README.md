@@ -35,6 +35,8 @@ All analog blocks run from VDDA and are biased from one 10 uA bench current. The
 
 The currents come from the block benches at tt (`ota_block`, `release_offset`, which counts the helper's IB branch, and the offset bench), the divider's from its 90 kOhm string. The bias figure is the plan's budget.
 
+The virtual ground VG must not leak, because the integrator turns any current into a drift of VOUT between auto-zero and each count. Every junction on VG therefore faces VMID, the replica of the virtual ground, rather than a rail. The clamp and the C_rep switches sit in isolated p-wells on VMID (or on rep_mid, which is VMID outside test mode), and the clamp pfet's n-well is on VMID. VOUT then drifts about 1 uV/us at every corner with the resonator at rest (`drift`).
+
 The drawn cells are matched as follows. The OTA's input pair is one ten-finger device in the order AABBBBAA with dummies, its mirror the same, and its tail, bias and output sinks share one common-centroid row. The C_int bank is a 5 x 5 array of units with the groups 4 2 4 / D 1 D / 4 2 4 in the middle and a ring of dummies, VG on metal 5 leaving away from VOUT. The comparator's pair and mirror are interdigitated with dummies, and C_AZ and C2 have their top plates on A and G2. The helper's pair is split ABBA. `make layout-png` draws the pictures in `doc/layout/`.
 
 `cells/daerc_integrator.spice` and `cells/daerc_core.spice` connect the blocks; the decks include them. The whole-circuit decks share `benches/whole.inc`, which runs the sequencer inside ngspice through d_cosim (Icarus), with one input and one output vector, CLK through 50 Ohm and every sequencer output through 200 Ohm into its gate load.
