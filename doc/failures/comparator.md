@@ -29,6 +29,6 @@ The short case's period error at tt went from 305 ppm with the schematic core to
 
 The first is wire capacitance on the second and third stages. Removing only the extracted capacitors on D2 and D3 brings the ring-down bench back to 116 ppm. About half of the growth is in the couplings that the next stage's gain multiplies: D2 to D3 (0.83 fF), D2 to G2 (0.53 fF) and D3 to COMP (0.34 fF). Capacitance on P adds 4 ns of delay but hardly changes how the delay drifts with slope.
 
-The second is charge kicked into VMID. After auto-zero the middle nodes M and S of the two T-switches sit on VMID through their own TGs, and in each switch column the two m2 stubs run side by side across the whole middle channel, which couples M to P and A and S to G2 and D2 by 1.2 to 1.5 fF each. Every comparator edge then moves VMID by 57 uV peak to peak against 11 uV on the schematic. The integrator carries a VMID step to VOUT with its noise gain (about 22 at CINT = 1), while VTH follows it only once, so the comparator sees about 1 mV of hysteresis that decays with VMID's 0.9 us time constant. It delays both edges more as the ring-down slows, so it does not cancel in the two-edge mean. A diagnostic deck with that gain on VMID (an ideal stand-in, not kept) gave 512 ppm extracted and 128 ppm on the schematic, and 341 ppm with the couplings of M and S removed.
+The second is charge kicked into VMID. After auto-zero the middle nodes M and S of the two T-switches sit on VMID through their own TGs, and the extraction couples M to P and A and S to G2 and D2 by 1.2 to 1.5 fF each. We expect most of that from the switch columns, where the N and P devices' stubs of both nets join into two m2 lines side by side across the whole middle channel. Every comparator edge then moves VMID by 57 uV peak to peak against 11 uV on the schematic. The integrator carries a VMID step to VOUT with its noise gain (about 22 at CINT = 1), while VTH follows it only once, so the comparator sees about 1 mV of hysteresis that decays with VMID's 0.9 us time constant. It delays both edges more as the ring-down slows, so it does not cancel in the two-edge mean. A diagnostic deck with that gain on VMID (an ideal stand-in, not kept) gave 512 ppm extracted and 128 ppm on the schematic, and 341 ppm with the couplings of M and S removed.
 
-The fix belongs in the layout. D2, D3, G2 and COMP tracks should be kept apart by static nets (PBIAS, IB, the auto-zero controls), and the T-switch columns should not run their two stubs in parallel across the channel, for example by landing M and S on short tracks next to the switch rows.
+The fix belongs in the layout. No static track spans the columns of the second and third stages in the middle channel, so D2, D3, G2 and COMP need either more space between them or a VSSA track between them there. The T-switch columns should not run both nets across the channel, for example by landing M and S on short tracks next to the switch rows. The extraction does not say which shape each coupling comes from, so each change must be checked on the extracted netlist.
