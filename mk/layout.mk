@@ -8,9 +8,11 @@ LAYOUT_GDS := $(patsubst layout/%.tcl,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 
 layout: $(LAYOUT_GDS)
 
-# Each script draws its cell and writes it as GDS into the folder it runs in.
+# Each script draws its cell and writes it as GDS into the folder it runs in. The old GDS
+# goes first, so that a script that stops early cannot leave it in place.
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
+	@rm -f $@
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null > $*.log 2>&1 \
 		|| { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "$@ was not written"; tail -20 build/gds/$*.log; exit 1; }
