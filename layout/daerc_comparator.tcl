@@ -59,16 +59,16 @@ set columns {
     {{XMBP sky130_fd_pr__nfet_01v8 1 2 1 {VSSA PBIAS} {IB} 1} {}}
     {{XTSN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {S G2} {SB} 0}
      {XTSP sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {S G2} {SBB} 0}}
+    {{XTDN sky130_fd_pr__nfet_01v8_lvt 0.42 1 1 {S D2} {SB} 0}
+     {XTDP sky130_fd_pr__pfet_01v8_lvt 0.42 1 1 {S D2} {SBB} 0}}
+    {{XTVN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {S VMID} {SBB} 0}
+     {XTVP sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {S VMID} {SB} 0}}
     {{XMN1 sky130_fd_pr__nfet_01v8 1 0.25 1 {VSSA D2} {G2} 1}
      {XMPL1 sky130_fd_pr__pfet_01v8_lvt 2 1 1 {VDDA D2} {PBIAS} 1}}
     {{XMN2 sky130_fd_pr__nfet_01v8 1 0.25 1 {VSSA D3} {D2} 1}
      {XMPL2 sky130_fd_pr__pfet_01v8_lvt 2 1 1 {VDDA D3} {PBIAS} 1}}
     {{XON sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA COMP} {D3} 1}
      {XOP sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDDA COMP} {D3} 1}}
-    {{XTDN sky130_fd_pr__nfet_01v8_lvt 0.42 1 1 {S D2} {SB} 0}
-     {XTDP sky130_fd_pr__pfet_01v8_lvt 0.42 1 1 {S D2} {SBB} 0}}
-    {{XTVN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {S VMID} {SBB} 0}
-     {XTVP sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {S VMID} {SB} 0}}
     {{XSB1N sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA SBB} {PHIAZ2} 1}
      {XSB1P sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDDA SBB} {PHIAZ2} 1}}
     {{XSB2N sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA SB} {SBB} 1}
@@ -87,19 +87,27 @@ set links {
     {8 IB {mid bottom}}
     {9 P {mid c2}}
     {10 G2 {mid bottom c2}}
-    {11 D2 {mid bottom}}
-    {12 D3 {top mid bottom}}
+    {13 D2 {mid bottom}}
+    {14 D3 {top mid bottom}}
     {15 SBB {top mid bottom}}
     {16 PHIAZ2 {top bottom}}
     {17 SB {top mid bottom}}
 }
 
 # tracks, from the device row outwards (mid: from the PMOS row down)
-# A and G2 sit between quiet nets, away from the switch drives, D2, D3 and COMP.
+# The T-switch middle nodes M and S rest on VMID during the count, so charge coupled into them
+# moves VMID. Each has a short track by each device row (M@p, M@n), joined beside its VMID
+# switch, so that no M or S stub crosses the channel next to P, A, G2 or D2.
+# Nets in braces share one track height to keep the channel, and every stub across it, short.
+# Overlapping tracks of A, P, G2, D2, D3, COMP, M, S and VMID are never neighbours. Shield
+# tracks between them added more load on D2 and D3 than the coupling they removed.
 set order(top) {X PBIAS AZ AZB D3 SB SBB PHIAZ PHIAZ2 VDDA}
-set order(mid) {VDDA PBIAS X TAIL P M A VMID G2 S IB COMP D3 D2 AZB AZ SBB SB}
+set order(mid) {{M@p S@p} VMID {AZB VDDA SBB} {A X PBIAS COMP} {TAIL IB} {AZ G2 SB} {P D2} D3 {M@n S@n}}
 set order(bottom) {A VTH IB X G2 D2 D3 AZ AZB SB SBB PHIAZ PHIAZ2 VSSA}
 set pitch_track 0.6
+
+# nets split into a track by each device row, and the column where the two are joined
+set split_join {M XTMN S XTVN}
 
 # device cells
 foreach column $columns {
@@ -163,8 +171,12 @@ foreach column $columns {
 foreach net $order(top) {
     set track(top,$net) [expr {$p_top + 0.8 + $pitch_track * [lsearch $order(top) $net]}]
 }
-foreach net $order(mid) {
-    set track(mid,$net) [expr {-0.8 - $pitch_track * [lsearch $order(mid) $net]}]
+set index 0
+foreach entry $order(mid) {
+    foreach net $entry {
+        set track(mid,$net) [expr {-0.8 - $pitch_track * $index}]
+    }
+    incr index
 }
 set n_top [expr {-0.8 - $pitch_track * ([llength $order(mid)] - 1) - 0.8}]
 set n_bottom 0
@@ -193,6 +205,17 @@ proc stub {channel net x y} {
     rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $yt
     land $x $yt
     lappend span($channel,$net) $x
+}
+
+# column of each device
+set index 0
+foreach column $columns {
+    incr index
+    foreach device [lrange $column 0 1] {
+        if {$device ne ""} {
+            set column_of([lindex $device 0]) $index
+        }
+    }
 }
 
 # place devices and draw their stubs
@@ -228,6 +251,12 @@ foreach column $columns {
             foreach layer {metal1 metal2} {
                 rect $layer [expr {$xs - 0.13 * $outward}] [expr {$ye - $d * 0.26}] \
                     [expr {$xs + 0.16 * $outward}] [expr {$ye + $d * 0.09}]
+            }
+            if {[dict exists $split_join $net]} {
+                set net $net@$row
+                if {$column_of([dict get $split_join [string range $net 0 end-2]]) == $index} {
+                    set join_x($net) $xs
+                }
             }
             stub mid $net $xs $ye
             lappend sd_stubs [list $row $net $xs]
@@ -273,6 +302,13 @@ foreach upper $sd_stubs {
             error "stubs of $net_u and $net_l cross at x = $x_u"
         }
     }
+}
+
+# split nets joined by one m2 bar through the channel
+foreach net [dict keys $split_join] {
+    set xp $join_x($net@p)
+    set xn $join_x($net@n)
+    rect metal2 [expr {min($xp, $xn) - 0.1}] $track(mid,$net@n) [expr {max($xp, $xn) + 0.1}] $track(mid,$net@p)
 }
 
 # MIMs below the bottom channel, top plates (c0) up on A and G2
@@ -342,6 +378,24 @@ foreach link $links {
 # tracks
 foreach name [array names span] {
     lassign [split $name ,] channel net
+    set extent($name) [list [expr {[tcl::mathfunc::min {*}$span($name)] - 0.35}] \
+        [expr {[tcl::mathfunc::max {*}$span($name)] + 0.35}]]
+}
+foreach first [array names extent] {
+    foreach second [array names extent] {
+        if {$first >= $second} continue
+        lassign [split $first ,] channel_a net_a
+        lassign [split $second ,] channel_b net_b
+        if {$channel_a ne $channel_b || $track($first) != $track($second)} continue
+        lassign $extent($first) a0 a1
+        lassign $extent($second) b0 b1
+        if {$a0 < $b1 + 0.3 && $b0 < $a1 + 0.3} {
+            error "tracks of $net_a and $net_b overlap"
+        }
+    }
+}
+foreach name [array names span] {
+    lassign [split $name ,] channel net
     set xs $span($name)
     set y $track($channel,$net)
     rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {$y - 0.16}] \
@@ -376,8 +430,11 @@ pin COMP metal1 [track_x mid COMP] $track(mid,COMP)
 pin VIN metal3 [expr {$caz_x - 11.5}] $caz_y
 
 # inner nets named for probes
-foreach net {A M P X TAIL G2 S D2 D3 PBIAS AZ AZB SB SBB} {
+foreach net {A P X TAIL G2 D2 D3 PBIAS AZ AZB SB SBB} {
     pin $net metal1 [track_x mid $net] $track(mid,$net) 0
+}
+foreach net [dict keys $split_join] {
+    pin $net metal1 [track_x mid $net@n] $track(mid,$net@n) 0
 }
 
 gds write daerc_comparator.gds
