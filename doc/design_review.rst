@@ -184,15 +184,17 @@ are from ``signoff sim`` on the schematic unless they say extracted.
        0.8 µV/µs at ff_hot, tt and ss_cold, and at most 2.0 µV/µs at the crossings. At Q 600
        (1.5 ms of settle at 1 MHz) 2.2 µV/µs still moves the stored level 3.3 mV at code 1 and
        1.7 mV at code 2 from the counted centre, about 3% and 2% of Q at the 50 mV tap. The
-       model will carry that term.
+       model will carry that term. In the CI run of commit 83dbe0a, with the core extracted,
+       the drift is 1.05, 0.85 and 1.04 µV/µs at tt, ss_cold and ff_hot.
      - ``drift`` bench, project row ``integrator_drift`` (±10 µV/µs, every corner)
    * - 2
      - ``c0`` of cap_mim_m3_1 is the top plate in the kit's extraction and in LVS. The C_int
        units, C_test and C_rep had their m3 bottom plates on VG.
      - moderate
      - Top plates on VG in all three. The drawn bank confirms the orientation through LVS.
-       ``ota_loop`` at tt gives 63.5° on the schematic and 59.7° on the extracted OTA; the
-       short case at tt gives 305 ppm on the schematic after the change.
+       ``ota_loop`` at tt gives 63.5° on the schematic and 55.5° with the OTA, helper and bank
+       extracted (both at commit 83dbe0a, the second in its CI run); the short case at tt gave
+       305 ppm on the schematic right after the change.
      - ``ota_loop``; ``short_period_error``; LVS of ``daerc_cint``
    * - 3
      - The start-up figure referred the 95% point to the start of a 10 µs VDDA ramp, so it
@@ -206,7 +208,8 @@ are from ``signoff sim`` on the schematic unless they say extracted.
      - minor
      - A switch in series with the helper's IB diode opens outside ϕ1d. The helper draws
        21.2 µA in ϕ1d with its IB branch and 8 nA in ϕ2 at tt (0.66 µA of low-Vt leakage at
-       ff_hot). Its hold level with ±3 mV forced is 35 mV at ss_cold on the extracted helper.
+       ff_hot). Its hold level with ±3 mV forced is 35 and −45 mV at ss_cold on the extracted helper
+       (CI run of commit 83dbe0a).
      - ``release_offset``; ``supply_current``
    * - 5
      - XM4 was 6% wider than XM3 to cancel a drain-voltage difference that changes with the
@@ -215,7 +218,9 @@ are from ``signoff sim`` on the schematic unless they say extracted.
      - XM6 is sized to XM3's gate-source voltage at their currents, so XM rests within 45 mV of
        mir, and XM4 equals XM3. The systematic offset is −0.11 to 0.46 mV over the corners and
        crossings (``ota_offset``). The tail went to 40 µA and the second stage to 40 µA to keep
-       the mirror pole away, which gives 59.7, 56.7 and 56.6° on the extracted OTA.
+       the mirror pole away, which gives 63.5, 60.5 and 60.0° at tt, ss_cold and ff_hot on the schematic and 55.5, 53.4
+       and 51.9° with the OTA, helper and bank extracted (commit 83dbe0a, the second in its CI
+       run).
      - ``ota_offset`` (printed); ``ota_phase_margin``
    * - 6
      - The release level is about 38 times the OTA offset at code 1, and the OTA's random offset

@@ -51,49 +51,72 @@ Test mode (TMODE high) uses C_rep in place of C_p and takes the tone on TEST. Af
 
 ## Results
 
-Every figure below is from a transistor schematic (no layout is extracted yet) unless it says RTL. They come from the CI run: `.ci/run` on a clean clone of commit d7d5d71, which took 23 min 49 s on 8 cores and ended SIGNOFF OPEN (every failure on the pending list).
+Two runs made the figures below, and both are transistor simulations in ngspice.
 
-| Row of the specification | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Reference f error, N = 64 (`ref_f_error`) | +-1500 ppm, tt | -36 ppm | model row | model row |
-| Mean VDDA current over a measurement (`supply_current`) | 180 uA, tt | 148 uA | | |
-| Short-case period error (`short_period_error`) | +-1200 ppm | 305 ppm | 311 ppm | 211 ppm |
-| Short-case count against the comparator's edges (`short_count`) | +-1 count | 0.04 | 0.03 | 0.11 |
-| Test-mode M, both tones (`testmode_m`) | 800 +- 1 | 800, 800 | 800, 800 | 800, 800 |
-| Residual after auto-zero, nominal (`residual_after_az_corners`) | +-3 mV | -0.19 mV | 0.19 mV | -0.19 mV |
-| Residual after auto-zero, 20 fixed-seed samples (`residual_after_az`) | +-3 mV | -0.20 to 0.19 mV | | |
-| Comparator offset before auto-zero, 20 samples (stretch, reported) | none | -5.9 to 20.8 mV | | |
-| OTA loop phase margin (`ota_phase_margin`) | 45 deg min | 52.9 deg | 53.7 deg | 50.5 deg |
-| Helper loop phase margin (`helper_phase_margin`) | 45 deg min | 87.3 deg | 108.5 deg | 70.1 deg |
-| Auto-zero loop phase margin (`az_phase_margin`) | 45 deg min | 78.6 deg | 63.8 deg | 84.0 deg |
-| Bias start-up (`bias_startup`) | 10 us max | 7.9 us | 9.1 us | 7.1 us |
-| Sequencer bench (`sequencer_bench`) | 0 failures | 0 of 25 cases (RTL, `make test`) | | |
-| Sequencer reset (`sequencer_reset`) | 0 unknown outputs | 0 (RTL, `make test`) | | |
+- Extracted: `.ci/run` on a clean clone of commit 83dbe0a (29 min 52 s on 8 cores, with an empty HOME). The OTA, helper, C_int bank and comparator are their Magic extractions; the bias tree, thresholds and front end are schematics. `signoff/daerc.toml` ended SIGNOFF OPEN, with every failure on the pending list, and the four drawn-cell configurations ended SIGNOFF PASS. A `signoff sim` run of the schematic column below shared the machine with the first 6 minutes of this run (one ngspice job, the schematic reference case).
+- Schematic: `signoff sim signoff/daerc.toml ref short testmode offset ota_loop helper_loop az_loop startup --schematic -j 8` at the same commit (21 min 27 s), with every cell from its schematic.
 
-Signoff cannot run the two sequencer rows (see the pending list), so `make test` runs the same benches in the same CI run. The model rows, the model agreement of the short case and the sequencer's flow rows are not measured yet.
+| Row of the specification | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| Reference f error, N = 64 (`ref_f_error`) | +-1500 ppm, tt | -192 ppm | | | -36 ppm | | |
+| Mean VDDA current over a measurement (`supply_current`) | 180 uA, tt | 151.6 uA | | | 151.5 uA | | |
+| Short-case period error (`short_period_error`) | +-1200 ppm | 296 ppm | 314 ppm | 374 ppm | 671 ppm | 690 ppm | 715 ppm |
+| Short-case count against the comparator's edges (`short_count`) | +-1 count | -0.46 | 0.03 | -0.02 | -0.26 | 0.23 | 0.21 |
+| Test-mode M, both tones (`testmode_m`) | 800 +- 1 | 800, 800 | 800, 800 | 799, 800 | 800, 800 | 800, 800 | 800, 800 |
+| Residual after auto-zero, nominal (`residual_after_az_corners`) | +-3 mV | -0.01 mV | -0.01 mV | -0.19 mV | -0.39 mV | 0.19 mV | -0.59 mV |
+| Residual after auto-zero, 20 fixed-seed samples (`residual_after_az`) | +-3 mV | -0.20 to 0.01 mV | | | -0.40 to -0.19 mV | | |
+| Comparator offset before auto-zero, 20 samples (reported) | none | -5.8 to 20.7 mV | | | 4.5 to 27.7 mV | | |
+| OTA loop phase margin (`ota_phase_margin`) | 45 deg min | 63.5 deg | 60.5 deg | 60.0 deg | 55.5 deg | 53.4 deg | 51.9 deg |
+| Helper loop phase margin (`helper_phase_margin`) | 45 deg min | 80.8 deg | 97.8 deg | 68.6 deg | 73.0 deg | 91.4 deg | 58.7 deg |
+| Auto-zero loop phase margin (`az_phase_margin`) | 45 deg min | 79.0 deg | 64.2 deg | 84.3 deg | 76.7 deg | 62.1 deg | 81.8 deg |
+| Bias start-up (`bias_startup`) | 10 us max | 0.025 us | 0.025 us | 0.025 us | 0.025 us | 0.025 us | 0.025 us |
+| Sequencer bench (`sequencer_bench`) | 0 failures | | | | 0 of 25 cases (RTL, `make test`) | | |
+| Sequencer reset (`sequencer_reset`) | 0 unknown outputs | | | | 0 (RTL, `make test`) | | |
 
-Project rows, which the specification does not set:
+The extracted phase margins of the OTA and the helper come from the drawn OTA, helper and bank together, in both the whole-circuit configuration and the drawn cells' own configurations. The bias start-up does not change with the layout because the bias tree is not drawn. Signoff cannot run the two sequencer rows (see the pending list), so `make test` runs the same benches in the same CI run. The model rows, the model agreement of the short case and the sequencer's flow rows are not measured yet.
+
+Drawn cells in the same CI run (their own configurations, extracted):
+
+| Cell | Row | tt | ss_cold | ff_hot | Area |
+|---|---|---|---|---|---|
+| `daerc_ota` | `ota_phase_margin` | 55.5 deg | 53.4 deg | 51.9 deg | 3235 um2 |
+| `daerc_helper` | `helper_phase_margin` | 73.0 deg | 91.4 deg | 58.7 deg | 4236 um2 |
+| `daerc_cint` | `cint_span` (C at code 7 over code 1, 7 nominal) | 6.995 | 6.988 | 6.994 | 8884 um2 |
+| `daerc_comparator` | `residual_after_az`, 20 samples | -0.40 to -0.19 mV | | | 3773 um2 |
+| `daerc_comparator` | `comparator_period_error` (stretch, 500 ppm) | 247 ppm | 258 ppm | 230 ppm | |
+
+Project rows, which the specification does not set (extracted, same CI run unless it says otherwise):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ERR with the resonator absent (`absent_resonator_err`) | ERR high | high | | |
-| Release level with +-3 mV forced OTA offset (`release_level_offset`) | 100 mV | 142 mV | 135 mV | 135 mV (missed, on the pending list) |
+| Integrator drift, resonator at rest (`integrator_drift`) | +-10 uV/us | 1.05 uV/us | 0.85 uV/us | 1.04 uV/us |
+| Divider tap ratio T200/T50, 20 samples (`tap_ratio`) | 3.98 to 4.02 | 3.988 to 4.009 | | |
+| Release level with +-3 mV forced OTA offset (`release_level_offset`) | 100 mV | 129 mV | 131 mV | 135 mV (missed, on the pending list) |
+| Swing left at the ring-down's peak at code 1, 20 samples (`release_headroom_code1`, stretch) | 0 mV min | | 5.9 to 138.4 mV | |
+| OTA gain at 1 MHz (`ota_gain_bandwidth`, stretch) | 46.02 dB | 46.30 dB | 45.88 dB (missed) | 46.33 dB |
+| OTA offset, 3 sigma over 20 samples (`ota_offset_spread`, stretch) | 3 mV | 3.55 mV (missed) | | |
+| d_cosim warnings in the short, test-mode and reference runs (the reference at tt alone) | 0 | 0 | 0 | 0 |
+| Sequencer alone in d_cosim, M (`cosim_smoke_count`) | 799 to 801 | 800 | | |
 
-The same CI run also printed the following figures.
+The headroom row ran at tt in that CI run (102.5 to 226.3 mV); it now runs at ss_cold, and the figure above is from `signoff sim signoff/daerc.toml release_mismatch -j 8` at the next commit.
+
+The same CI run also printed the following figures (extracted).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Reference case: M, MF | 3196, 3198 | | |
-| Reference case: ring-down amplitude and level at the frequency release | 180 mV, -8 mV | | |
-| Short case: rising-edge and falling-edge period errors | -552, 1162 ppm | -208, 831 ppm | 2144, -1722 ppm |
-| Short case: release level | -5 mV | -14 mV | 6 mV |
-| Test mode: VOUT amplitude for the 180 mV tone | 119 mV | 119 mV | 116 mV |
+| Reference case: ring-down amplitude and level at the frequency release | 174 mV, -5 mV | | |
+| Short case: rising-edge and falling-edge period errors | -289, 1631 ppm | 136, 1244 ppm | -665, 2094 ppm |
+| Short case: release level | -3 mV | -9 mV | -3 mV |
+| Test mode: VOUT amplitude for the 180 mV tone | 114 mV | 115 mV | 116 mV |
 | Test mode: N1, N2 for the low tone and the high tone | 32, 0 and 32, 32 | 32, 0 and 32, 32 | 32, 0 and 32, 32 |
-| Helper hold level with +-3 mV forced (largest) | 25 mV | 29 mV | 25 mV |
+| Helper hold level with +-3 mV forced (largest) | 38 mV | 45 mV | 33 mV |
+| Helper current in phi1d and in phi2 | 21.4 uA, 8 nA | 20.1 uA, 1 nA | 22.4 uA, 0.66 uA |
 
-The two edges' errors have opposite signs, and their mean cancels the threshold residual, which is largest at ff_hot. There the leakage at C_rep's parked plate moves the settled level between auto-zero and the count.
+The two edges' errors have opposite signs, and their mean cancels the threshold residual. The short case's period error grew from about 300 ppm on the schematic to about 700 ppm extracted; `doc/failures/comparator.md` gives the causes (wire capacitance on the comparator's second and third stages, and charge from its switch nodes into VMID) and what the present layout mends.
 
-Not run yet: the Python model and every model row, the .noise estimate of the comparator noise, mismatch beyond the offset bench's 20 fixed-seed samples, any layout or extraction, the sequencer's OpenROAD flow and the planted faults. `signoff/pending` lists each of them.
+Not run yet: the Python model and every model row, the .noise estimate of the comparator noise, the sequencer's OpenROAD flow and the planted faults. `signoff/pending` lists each of them. The bench `comparator_delay` is in the configuration for the model and has no row yet, so signoff does not run it.
 
 ## Building and testing
 
@@ -109,11 +132,11 @@ It builds the sequencer image for d_cosim and the GDS of the four drawn cells fr
 | `signoff/daerc_ota.toml` | analog | DRC, LVS and `ota_loop` on the drawn OTA (with the drawn helper and bank) |
 | `signoff/daerc_helper.toml` | analog | DRC, LVS and `helper_loop` on the drawn helper (with the drawn OTA and bank) |
 | `signoff/daerc_cint.toml` | analog | DRC, LVS and `cint_bank` (C at code 7 over code 1) |
-| `signoff/daerc_comparator.toml` | analog | DRC, LVS and `offset` over 20 fixed-seed samples |
+| `signoff/daerc_comparator.toml` | analog | DRC, LVS, `offset` over 20 fixed-seed samples, and `comparator_ringdown` as a stretch row |
 
 The block decks include the schematics of the blocks that are not drawn yet (front end, bias, thresholds) as part of their fixture, so that an analog configuration lists its drawn cells alone. Where a configuration lists such a block as a cell, signoff drops the deck's copy and uses its own.
 
-While designing, `signoff sim signoff/daerc.toml BENCH --corner tt` runs one bench. `make crossings` writes configurations with the crossings beyond the locked corners under `build/crossings/` (see `doc/crossings.md`). The reference run simulates 610 us; with the extracted core it is the longest job of CI.
+While designing, `signoff sim signoff/daerc.toml BENCH --corner tt` runs one bench. `make crossings` writes configurations with the crossings beyond the locked corners under `build/crossings/` (see `doc/crossings.md`). The reference run simulates 610 us; with the extracted core it is the longest job of CI. In the CI run of commit 83dbe0a it started with the first jobs and ran 29 min 26 s on one core, while every other job had ended 18 minutes after the start, so the reference case alone sets CI's length (29 min 52 s).
 
 ## Files
 

@@ -41,7 +41,21 @@ These come from the helpers' runs while each cell was designed and drawn.
 | Comparator droop, mV (`offset`, schematic) | -0.08 | 0.20 | -0.11 | 0.20 | 0.10 | 0.00 |
 | C_int span_ratio (`cint_bank`, extracted) | 6.988 | 6.994 | 6.988 | 6.996 | 6.994 | 6.994 |
 
-The comparator residual on the extracted cell stays within +-0.39 mV at every crossing, against the specification's 3 mV. The offset bench resolves about 0.2 mV, so these residuals sit at its floor.
+With the comparator's first layout (commit 2ef6542), the residual on the extracted cell stayed within +-0.39 mV at every crossing, against the specification's 3 mV. The offset bench resolves about 0.2 mV, so these residuals sit at its floor.
+
+## Comparator after its layout change
+
+The comparator's layout changed after the runs above (commit 83dbe0a, see the comparator's failure notes), so its benches were run again at each crossing on that commit: `az_loop` and `comparator_delay` through `build/crossings/daerc.toml`, `offset` and `comparator_ringdown` through `build/crossings/daerc_comparator.toml`, each with the extracted comparator, nominal devices.
+
+| Bench and figure | Limit | ss_cold | ff_hot_lowv | ss_cold_lowrc | ff_hot_highrc | ss_hot_lowv | ff_cold |
+|---|---|---|---|---|---|---|---|
+| `az_loop` pm_deg | 45 min | 62.1 | 76.1 | 61.3 | 82.7 | 67.0 | 84.0 |
+| `comparator_delay` delay_drift_ns | 8 (budget) | 5.1 | 0.9 | 5.1 | -1.1 | 3.3 | 0.8 |
+| `offset` residual_mv | +-3 | 0.19 | -0.39 | 0.19 | -0.59 | -0.19 | -0.39 |
+| `offset` droop_mv | | 0.00 | 0.20 | -0.19 | 0.20 | 0.00 | 0.10 |
+| `comparator_ringdown` period_error_ppm | 500 (stretch) | 258 | 236 | 256 | 234 | 276 | 212 |
+
+The self-bias loop's thinnest margin rose from 49.8 to 61.3 deg. The residual now reaches -0.59 mV at ff_hot_highrc, as it does at ff_hot in CI, against the specification's 3 mV.
 
 ## Not run at the crossings
 
