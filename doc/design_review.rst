@@ -208,8 +208,8 @@ are from ``signoff sim`` on the schematic unless they say extracted.
      - minor
      - A switch in series with the helper's IB diode opens outside ϕ1d. The helper draws
        21.2 µA in ϕ1d with its IB branch and 8 nA in ϕ2 at tt (0.66 µA of low-Vt leakage at
-       ff_hot). Its hold level with ±3 mV forced is 35 and −45 mV at ss_cold on the extracted helper
-       (CI run of commit 83dbe0a).
+       ff_hot). Its hold level with ±3 mV forced is 35 and −45 mV at ss_cold on the extracted
+       helper (CI run of commit 83dbe0a).
      - ``release_offset``; ``supply_current``
    * - 5
      - XM4 was 6% wider than XM3 to cancel a drain-voltage difference that changes with the
@@ -218,9 +218,9 @@ are from ``signoff sim`` on the schematic unless they say extracted.
      - XM6 is sized to XM3's gate-source voltage at their currents, so XM rests within 45 mV of
        mir, and XM4 equals XM3. The systematic offset is −0.11 to 0.46 mV over the corners and
        crossings (``ota_offset``). The tail went to 40 µA and the second stage to 40 µA to keep
-       the mirror pole away, which gives 63.5, 60.5 and 60.0° at tt, ss_cold and ff_hot on the schematic and 55.5, 53.4
-       and 51.9° with the OTA, helper and bank extracted (commit 83dbe0a, the second in its CI
-       run).
+       the mirror pole away, which gives 63.5, 60.5 and 60.0° at tt, ss_cold and ff_hot on
+       the schematic and 55.5, 53.4 and 51.9° with the OTA, helper and bank extracted (commit
+       83dbe0a, the second in its CI run).
      - ``ota_offset`` (printed); ``ota_phase_margin``
    * - 6
      - The release level is about 38 times the OTA offset at code 1, and the OTA's random offset
