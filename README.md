@@ -53,7 +53,7 @@ Test mode (TMODE high) uses C_rep in place of C_p and takes the tone on TEST. Af
 
 Two runs made the figures below, and both are transistor simulations in ngspice.
 
-- Extracted: `.ci/run` on a clean clone of commit 83dbe0a (29 min 52 s on 8 cores, with an empty HOME). The OTA, helper, C_int bank and comparator are their Magic extractions; the bias tree, thresholds and front end are schematics. `signoff/daerc.toml` ended SIGNOFF OPEN, with every failure on the pending list, and the four drawn-cell configurations ended SIGNOFF PASS. A `signoff sim` run of the schematic column below shared the machine with the first 6 minutes of this run (one ngspice job, the schematic reference case).
+- Extracted: `.ci/run` on a clean clone of commit 83dbe0a (29 min 52 s on 8 cores, with an empty HOME). The OTA, helper, C_int bank and comparator are their Magic extractions; the bias tree, thresholds and front end are schematics. `signoff/daerc.toml` ended SIGNOFF OPEN, with every failure on the pending list, and the four drawn-cell configurations ended SIGNOFF PASS. A `signoff sim` run of the schematic column below shared the machine with the first 6 minutes of this run (one ngspice job, the schematic reference case). `.ci/run` on a clean clone of commit 845d498, which changes only documents and the corner of one stretch row, ran alone on the machine in 29 min 47 s, ended with the same verdicts and printed the same figures, apart from that row.
 - Schematic: `signoff sim signoff/daerc.toml ref short testmode offset ota_loop helper_loop az_loop startup --schematic -j 8` at the same commit (21 min 27 s), with every cell from its schematic.
 
 | Row of the specification | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot |
@@ -99,7 +99,7 @@ Project rows, which the specification does not set (extracted, same CI run unles
 | d_cosim warnings in the short, test-mode and reference runs (the reference at tt alone) | 0 | 0 | 0 | 0 |
 | Sequencer alone in d_cosim, M (`cosim_smoke_count`) | 799 to 801 | 800 | | |
 
-The headroom row ran at tt in that CI run (102.5 to 226.3 mV); it now runs at ss_cold, and the figure above is from `signoff sim signoff/daerc.toml release_mismatch -j 8` at the next commit.
+The headroom row ran at tt in the CI run of 83dbe0a (102.5 to 226.3 mV); it now runs at ss_cold, and the figure above is from the CI run of 845d498.
 
 The same CI run also printed the following figures (extracted).
 
@@ -136,7 +136,7 @@ It builds the sequencer image for d_cosim and the GDS of the four drawn cells fr
 
 The block decks include the schematics of the blocks that are not drawn yet (front end, bias, thresholds) as part of their fixture, so that an analog configuration lists its drawn cells alone. Where a configuration lists such a block as a cell, signoff drops the deck's copy and uses its own.
 
-While designing, `signoff sim signoff/daerc.toml BENCH --corner tt` runs one bench. `make crossings` writes configurations with the crossings beyond the locked corners under `build/crossings/` (see `doc/crossings.md`). The reference run simulates 610 us; with the extracted core it is the longest job of CI. In the CI run of commit 83dbe0a it started with the first jobs and ran 29 min 26 s on one core, while every other job had ended 18 minutes after the start, so the reference case alone sets CI's length (29 min 52 s).
+While designing, `signoff sim signoff/daerc.toml BENCH --corner tt` runs one bench. `make crossings` writes configurations with the crossings beyond the locked corners under `build/crossings/` (see `doc/crossings.md`). The reference run simulates 610 us; with the extracted core it is the longest job of CI. In the CI run of commit 83dbe0a it started with the first jobs and ran 29 min 26 s on one core, while every other job had ended 18 minutes after the start, so the reference case alone sets CI's length (29 min 52 s; 29 min 47 s for commit 845d498).
 
 ## Files
 
