@@ -14,8 +14,8 @@ The load went to 8/2, which brings mir within 0.2 V of XM. The release step fell
 XM4 was later made 6% wider than XM3 to cancel the remaining 0.2 V difference. That trim only held where the difference and the output conductances matched its design point, and the ota_offset bench (follower at VMID, schematic) gave -1.04 mV at ss_hot_lowv.
 
 ## Systematic offset trim replaced by a matched second stage
-The cause of the offset above is that XM rests where XM6 needs its gate-source voltage, while mir rests at XM3's. We now size XM6 for the same gate-source voltage as XM3 at their currents, so XM sits within 45 mV of mir at every corner and crossing and XM4 equals XM3. The two devices have different lengths, and the lvt threshold at L 0.5 is about 0.2 V below the one at L 2. Equal current per um therefore does not give equal voltages, and XM6 runs at about 5 times XM3's current per um. The threshold difference tracks within 25 mV over the corners, which is worth about 0.3 mV of input offset.
-The first matched versions lost 8 to 15 deg of loop margin. A wider mirror (12/2 or 16/2) lowered the mirror pole, and a longer or wider XM6 loaded XM. The worst case (code 7, test mode, crossover near 35 MHz) is set mostly by the mirror pole, so we kept the 8/2 mirror and raised the tail from 20 to 40 uA, which raises gm3. The second stage went from 50 to 40 uA with XM6 at 3.06/0.5, so the OTA draws 80 uA, 10 uA more than before. Rz (l 38 um) and Cc (9.64 um square) were then set for the margin at ss_cold_lowrc and for the gain at 1 MHz.
+The cause of the offset above is that XM rests where XM6 needs its gate-source voltage, while mir rests at XM3's. XM6 is now sized for the same gate-source voltage as XM3 at their currents, so XM sits within 45 mV of mir at every corner and crossing and XM4 equals XM3. The two devices have different lengths, and the lvt threshold at L 0.5 is about 0.2 V below the one at L 2. Equal current per um therefore does not give equal voltages, and XM6 runs at about 5 times XM3's current per um. The threshold difference tracks within 25 mV over the corners, which is worth about 0.3 mV of input offset.
+The first matched versions lost 8 to 15 deg of loop margin. A wider mirror (12/2 or 16/2) lowered the mirror pole, and a longer or wider XM6 loaded XM. The worst case (code 7, test mode, crossover near 35 MHz) is set mostly by the mirror pole, so the 8/2 mirror stayed and raised the tail from 20 to 40 uA, which raises gm3. The second stage went from 50 to 40 uA with XM6 at 3.06/0.5, so the OTA draws 80 uA, 10 uA more than before. Rz (l 38 um) and Cc (9.64 um square) were then set for the margin at ss_cold_lowrc and for the gain at 1 MHz.
 The offset is now -0.11 to 0.46 mV over the three corners and the five crossings (ota_offset, schematic) and the random offset is 3.7 mV (3 sigma of 100 samples at tt, against 3.6 mV for the earlier cut with the same samples). The margin at every corner and crossing is 55.8 deg or more on the schematic, where the earlier cut had 45.0 deg at ss_cold_lowrc. One side effect is that the helper has to cancel a larger gm1 times the forced offset, so the held level with +-3 mV forced rose from 25 to 37 mV at tt (release_offset, schematic).
 
 ## Pair dummies counted as a device

@@ -2,7 +2,7 @@
 
 ## Reference run ended with ERR and no counts
 The first reference run (whole circuit, tt) raised ERR in the frequency count with M = MF = 0, and the short case did the same. The sequencer auto-zeroed after re-clamping, in phi1d, where the helper holds VOUT about 32 mV above VMID. The primed ring-down, however, settles about 120 mV above VMID (release step plus the centre offset of the integrated current). C_AZ therefore stored a threshold some 90 mV below the centre of every later ring-down, and the comparator stopped toggling within a few periods of release, so the no-edge rule fired.
-We now run auto-zero at the end of the prime's settle while the integrator is still released, then clamp and excite for the frequency count. The short case then gave 320 ppm and the reference case 120 ppm at tt (signoff sim, schematic).
+Auto-zero now runs at the end of the prime's settle while the integrator is still released, and the clamp and excitation for the frequency count follow it. The short case then gave 320 ppm and the reference case 120 ppm at tt (signoff sim, schematic).
 
 ## Short case failed at the initial time point
 The short deck set `.ic` on both ends of L_m to start the resonator rung up. In the operating point the inductor is a short, so the two initial conditions fought each other, and ngspice stopped with "timestep too small" at the first time point.
