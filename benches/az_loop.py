@@ -9,7 +9,8 @@ PROBES = {"A": "vprobe_az", "G2": "vprobe_cs"}
 
 
 # Both loops close inside the cell and ngspice's .probe reaches top-level instances only,
-# so this script copies the cell under a new name and open the gates on A and G2 through 0 V sources.
+# so this script copies the cell under a new name and opens the gates on A and G2 through
+# 0 V sources.
 # Gates are found by node, because the extracted netlist renumbers devices and splits
 # the preamp's XM2 into fingers.
 def probed_comparator(netlist):

@@ -253,10 +253,10 @@ foreach column $columns {
                     [expr {$xs + 0.16 * $outward}] [expr {$ye + $d * 0.09}]
             }
             if {[dict exists $split_join $net]} {
-                set net $net@$row
-                if {$column_of([dict get $split_join [string range $net 0 end-2]]) == $index} {
-                    set join_x($net) $xs
+                if {$column_of([dict get $split_join $net]) == $index} {
+                    set join_x($net@$row) $xs
                 }
+                set net $net@$row
             }
             stub mid $net $xs $ye
             lappend sd_stubs [list $row $net $xs]
