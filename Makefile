@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 
-.PHONY: all build test signoff ci clean
+.PHONY: all build test signoff ci clean measure
 
 all: build
 
@@ -38,3 +38,10 @@ ci: test signoff
 
 clean:
 	rm -rf build
+
+# One resonator by the datasheet's rules, for example
+#   make measure F=1.2e6 Q=150 RM=200e3 CORNER=ss_cold [SIM=transistors]
+CORNER ?= tt
+SIM ?= model
+measure: build
+	$(PYTHON) -m daerc.measure --f $(F) --q $(Q) --rm $(RM) --corner $(CORNER) --sim $(SIM)

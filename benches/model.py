@@ -44,11 +44,7 @@ def run_case(label, res, params, nsel=None):
 
 
 def worst(results, key):
-    """Largest absolute value over the cases, with its sign; None if a case has no value."""
-    values = [getattr(result, key) if result is not None else float("nan") for result in results]
-    if not values or any(value != value for value in values):
-        return None
-    return max(values, key=abs)
+    return model.largest_error(None if result is None else getattr(result, key) for result in results)
 
 
 def main():

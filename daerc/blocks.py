@@ -43,18 +43,22 @@ def expand(lines, defined):
     return out
 
 
-def compose(deck, header, netlist):
-    """A deck of benches/ with signoff's header and netlist in place of its own cells."""
-    lines = (ROOT / "benches" / f"{deck}.sp").read_text().splitlines()
+def compose(text, header, netlist):
+    """A deck with signoff's header and netlist in place of its own cells."""
+    lines = text.splitlines()
     defined = subckt_names(Path(netlist).read_text())
     body = expand(lines[1:], defined)
     return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
 def simulate(deck, work, env=os.environ):
-    """Runs one deck in the work folder and returns its output; a failed run raises."""
+    """Runs one deck of benches/ in the work folder and returns its output; a failed run raises."""
+    return simulate_text((ROOT / "benches" / f"{deck}.sp").read_text(), deck, work, env)
+
+
+def simulate_text(deck_text, deck, work, env=os.environ):
     work = Path(work)
-    text = compose(deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    text = compose(deck_text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     path = work / f"{deck}_run.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)

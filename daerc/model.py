@@ -385,6 +385,14 @@ def measure(res, pins, blocks, seed=None):
                        amplitude=ring.amplitude, centre=ring.level, peak=peak_excursion(ring))
 
 
+def largest_error(values):
+    """The value of largest magnitude, with its sign; None if any value is missing."""
+    values = list(values)
+    if not values or any(value is None or value != value for value in values):
+        return None
+    return max(values, key=abs)
+
+
 # Short case: period of the comparator's own edges over 16 periods
 
 def short_period_error(res, pins, blocks):
