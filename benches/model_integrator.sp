@@ -64,8 +64,8 @@ foreach b2 0 1
         alterparam cb2 = $b2
         reset
 
-        * Z_in and the transimpedance, 20 points a decade from 0.1 to 2 MHz
-        ac dec 20 100k 2meg
+        * Z_in and the transimpedance, 20 points a decade from 90 kHz to 2.2 MHz
+        ac dec 20 90k 2.2meg
         let zvg = v(vg)
         let hvout = v(vout)
         let n = length(frequency)

@@ -146,7 +146,7 @@ class Blocks:
 
 def ideal_blocks(freq=None, vdd=1.8):
     """An integrator with infinite gain and a comparator with no delay, residual or noise."""
-    freq = np.geomspace(0.1e6, 2e6, 27) if freq is None else np.asarray(freq)
+    freq = np.geomspace(0.09e6, 2.2e6, 29) if freq is None else np.asarray(freq)
     w = 2 * math.pi * freq
     z_in = {code: np.zeros(len(freq), complex) for code in range(1, 8)}
     h_out = {code: -1 / (1j * w * code * C_UNIT) for code in range(1, 8)}
@@ -422,19 +422,24 @@ def ideal_ring(res, pins):
     return ring_down(res, pins, ideal_blocks())
 
 
+def inside(value, limits):
+    """Within the range, with a part in 10^9 for values built from others."""
+    return limits[0] * (1 - 1e-9) <= value <= limits[1] * (1 + 1e-9)
+
+
 def choose_pins(res, f_expected=None, qen=1):
     """DIV, N, EXC_LEN, SETTLE_LEN and the C_int code for a resonator, by the datasheet's rules.
 
     Raises ModelError naming the limit that a resonator outside the IP's range misses.
     """
     f_expected = res.f0 if f_expected is None else f_expected
-    if not F_RANGE[0] <= f_expected <= F_RANGE[1]:
+    if not inside(f_expected, F_RANGE):
         raise ModelError(f"f = {f_expected / 1e6:.4g} MHz is outside 0.1 to 2 MHz; "
                          "the drive period DIV must lie within 25 to 500 clocks")
-    if not Q_RANGE[0] <= res.q <= Q_RANGE[1]:
+    if not inside(res.q, Q_RANGE):
         raise ModelError(f"Q = {res.q:.4g} is outside 50 to 600; below 50 the ring-down is too short "
                          "for N = 16 periods, above 600 the settle no longer fits SETTLE_LEN = 7")
-    if not RM_RANGE[0] <= res.rm <= RM_RANGE[1]:
+    if not inside(res.rm, RM_RANGE):
         raise ModelError(f"R_m = {res.rm / 1e3:.4g} kOhm is outside 50 to 500 kOhm; the C_int codes "
                          "span the ring-down current of that range only")
 
