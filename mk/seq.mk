@@ -3,7 +3,7 @@
 SEQ_RTL := rtl/daerc_sequencer.sv
 SEQ_VVP := build/rtl/daerc_sequencer.vvp
 
-.PHONY: seq seq-bench seq-reset seq-reduction
+.PHONY: seq seq-bench seq-reset seq-reduction seq-cases
 
 seq: $(SEQ_VVP)
 
@@ -20,3 +20,7 @@ seq-reset:
 
 seq-reduction:
 	python3 -m pytest -q tests/test_reduction.py
+
+# replay cases for tests/seq/tb_cases.sv, from the model
+seq-cases:
+	$(PYTHON) -m daerc.seq_cases
