@@ -42,7 +42,9 @@ module daerc_sequencer (
   localparam int AZ2_LAG          = 4;
   localparam int PRECHARGE_CLOCKS = 100;
   localparam int TEST_WAIT_CLOCKS = 50;
-  localparam int COUNT_HOLDOFF    = 100;
+  // The synchroniser and f_since together count one clock short of the raw edge time, so 101
+  // here takes the first edge sampled 100 clocks (2 us) after the release (case holdoff_edge).
+  localparam int COUNT_HOLDOFF    = 101;
   localparam int TEST_Q_PERIODS   = 32;
   localparam int TEST_TAP_GUARD   = 2;
 
