@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: block runs at this corner, then the model over f, Q and R_m."""
+import math
 import os
 import sys
 from pathlib import Path
@@ -90,8 +91,10 @@ def main():
             continue
         print(f"{name} = {abs(value):.2f}")
         print(f"{name.replace('_error_', '_error_signed_')} = {value:.2f}")
+    # .noise estimates: ngspice's devices are silent in a transient run
     print(f"comparator_noise_mv = {params.noise_comparator * 1e3:.3f}")
     print(f"integrator_noise_mv_code1 = {params.noise_integrator[1] * 1e3:.3f}")
+    print(f"noise_mv_code1 = {math.hypot(params.noise_comparator, params.noise_integrator[1]) * 1e3:.3f}")
     print(f"residual_mv = {params.residual * 1e3:.3f}")
     if failed:
         sys.exit(f"model: a case ended with ERR or no Q, so {', '.join(failed)} has no value")
