@@ -9,6 +9,7 @@ all: build
 include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
+include mk/flow.mk
 
 build: seq layout
 
