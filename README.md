@@ -72,8 +72,11 @@ Two runs made the figures below, and both are transistor simulations in ngspice.
 | Bias start-up (`bias_startup`) | 10 us max | 0.025 us | 0.025 us | 0.025 us | 0.025 us | 0.025 us | 0.025 us |
 | Sequencer bench (`sequencer_bench`) | 0 failures | | | | 0 of 25 cases (RTL, `make test`) | | |
 | Sequencer reset (`sequencer_reset`) | 0 unknown outputs | | | | 0 (RTL, `make test`) | | |
+| Router violations of the routed sequencer (`sequencer_routing`) | 0 | | | | 0 (`make seq-flow`) | | |
+| Worst setup slack at 50 MHz, 5% derate (`sequencer_setup_slack`) | 0 ns min | | | | | 6.197 ns (`make seq-flow`) | 13.704 ns |
+| Worst hold slack, 5% derate (`sequencer_hold_slack`) | 0 ns min | | | | | 0.689 ns (`make seq-flow`) | 0.220 ns |
 
-The extracted phase margins of the OTA and the helper come from the drawn OTA, helper and bank together, in both the whole-circuit configuration and the drawn cells' own configurations. The bias start-up does not change with the layout because the bias tree is not drawn. Signoff cannot run the two sequencer rows (see the pending list), so `make test` runs the same benches in the same CI run. The model rows, the model agreement of the short case and the sequencer's flow rows are not measured yet.
+The extracted phase margins of the OTA and the helper come from the drawn OTA, helper and bank together, in both the whole-circuit configuration and the drawn cells' own configurations. The bias start-up does not change with the layout because the bias tree is not drawn. Signoff cannot run the five sequencer rows (see the pending list), so `make test` runs the same benches in the same CI run, and `make seq-flow` gives the flow's three figures (a separate run of commit 31156e8). The model rows and the model agreement of the short case are not measured yet.
 
 Drawn cells in the same CI run (their own configurations, extracted):
 
@@ -116,11 +119,11 @@ The same CI run also printed the following figures (extracted).
 
 The two edges' errors have opposite signs, and their mean cancels the threshold residual. The short case's period error grew from about 300 ppm on the schematic to about 700 ppm extracted; `doc/failures/comparator.md` gives the causes (wire capacitance on the comparator's second and third stages, and charge from its switch nodes into VMID) and what the present layout mends.
 
-Not run yet: the Python model and every model row, the .noise estimate of the comparator noise, the sequencer's OpenROAD flow and the planted faults. `signoff/pending` lists each of them. The bench `comparator_delay` is in the configuration for the model and has no row yet, so signoff does not run it.
+Not run yet: the Python model and every model row, the .noise estimate of the comparator noise and the planted faults. `signoff/pending` lists each of them. The bench `comparator_delay` is in the configuration for the model and has no row yet, so signoff does not run it.
 
 ## Building and testing
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog 13, Magic and KLayout with the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, GNU make, and `signoff`, the sign-off command, which the project needs and does not contain. The test command is
+The tools are ngspice 45 with d_cosim, Icarus Verilog 13, Magic and KLayout with the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` for the sequencer, Python 3 with NumPy and pytest, GNU make, and `signoff`, the sign-off command, which the project needs and does not contain. The test command is
 
     make ci
 
@@ -134,6 +137,8 @@ It builds the sequencer image for d_cosim and the GDS of the four drawn cells fr
 | `signoff/daerc_cint.toml` | analog | DRC, LVS and `cint_bank` (C at code 7 over code 1) |
 | `signoff/daerc_comparator.toml` | analog | DRC, LVS, `offset` over 20 fixed-seed samples, and `comparator_ringdown` as a stretch row |
 
+The sequencer is routed by `make seq-flow`, which `make ci` does not run. `flow/run.sh` takes `rtl/daerc_sequencer.sv` through the stock OpenROAD-flow-scripts on sky130_fd_sc_hd at 50 MHz, with the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty as the flow's two corners. It then times the routed design once for each corner, with that corner's Liberty alone and parasitics extracted with the kit's largest or smallest RC, and prints the router's violation count and the worst setup and hold slack. The two libraries stand for ss_cold and ff_hot in the table above, because sky130 is slowest cold at low supply and fastest hot. The SDC (`flow/constraint.sdc`) gives every port 4 ns outside the block and a 5% derate early and late, and it has no exceptions. The flow takes about 6 minutes on 2 cores, and everything it writes goes to `build/flow/`. `make seq-flow-png` then draws `doc/layout/daerc_sequencer.png`.
+
 The block decks include the schematics of the blocks that are not drawn yet (front end, bias, thresholds) as part of their fixture, so that an analog configuration lists its drawn cells alone. Where a configuration lists such a block as a cell, signoff drops the deck's copy and uses its own.
 
 While designing, `signoff sim signoff/daerc.toml BENCH --corner tt` runs one bench. `make crossings` writes configurations with the crossings beyond the locked corners under `build/crossings/` (see `doc/crossings.md`). The reference run simulates 610 us; with the extracted core it is the longest job of CI. In the CI run of commit 83dbe0a it started with the first jobs and ran 29 min 26 s on one core, while every other job had ended 18 minutes after the start, so the reference case alone sets CI's length (29 min 52 s; 29 min 47 s for commit 845d498).
@@ -146,6 +151,7 @@ While designing, `signoff sim signoff/daerc.toml BENCH --corner tt` runs one ben
 | `layout/` | one Magic script a drawn cell, and the PNG script |
 | `benches/` | ngspice decks, their shared fixtures, and the sequencer bench scripts |
 | `rtl/` | sequencer |
+| `flow/` | the sequencer's OpenROAD flow settings, SDC and timing script |
 | `tests/` | sequencer benches in SystemVerilog, pytest of the count reduction and of the d_cosim log check |
 | `daerc/` | count reduction and the d_cosim log check in Python |
 | `signoff/` | sign-off configurations, the copies of the locked limits, and the pending list |
