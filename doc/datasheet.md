@@ -98,4 +98,14 @@ The drawn core is shown in `doc/layout/` (OTA, helper, C_int bank, comparator an
 
 ## Model
 
-MODEL
+The model in `daerc/model.py` follows one measurement through the blocks, with its parameters from block runs at the same corner in the same signoff run (the benches `model` and `short` run them each time, and nothing is cached).
+
+- Resonator and drive. R_m, L_m and C_m in series are driven from rest by the square wave at DRV through R_m plus 1.5 kOhm (the board's 1 kOhm and the switches), exactly between the drive's edges, for the excitation and the hold until PHI1D falls.
+- Integrator. After the release the motional branch is closed by Z_VG, the integrator's input impedance in parallel with C_p. Its natural frequency is the root of L s^2 + (R_m + Z_VG) s + 1/C_m = 0 with Z_VG taken at the ring-down's own frequency, so the pulling is about -Im(Z_VG)/(2 omega L) and the extra damping Re(Z_VG)/(2L). The current splits between C_p and the integrator, and the integrator's transimpedance turns it into VOUT. Z_VG and the transimpedance come from an AC run of the drawn OTA, helper and bank at every code from 90 kHz to 2.2 MHz (`benches/model_integrator.sp`).
+- Release. VOUT starts at the release level that the `drift` bench measures at each code and drifts at its rate. The comparator threshold is the prime's ring-down at the end of its settle, where auto-zero stores it, plus the tap, the residual after auto-zero for the Q counts (`offset`) and the droop of C_AZ since auto-zero.
+- Comparator. Each crossing of the threshold is delayed by the comparator's delay at that slope, read from a run of the drawn comparator with 1 MHz sinusoids of 5 to 640 mV after the same auto-zero (`benches/model_comparator.sp`). Noise is turned into time by the slope at each crossing, from seeded draws.
+- Sequencer. The edges are counted by `daerc/reduction.py`, which applies the sequencer's edge rules and clock quantisation to M, MF, N1 and N2, and the errors are taken against the resonator's own series resonance and Q.
+
+The noise is an estimate from `.noise`, because ngspice's devices are silent in a transient run. It adds the integrator's output noise from 10 kHz at each code (`model_integrator`) and the comparator's preamp noise with its auto-zero loop closed (`benches/model_noise.sp`), which overstates the bandwidth of the open preamp that compares. NOISE
+
+The model leaves out the comparator's charge into VMID and the integrator's large-signal behaviour. On the short case it gives AGREEMENT.
