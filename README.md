@@ -121,13 +121,16 @@ The two edges' errors have opposite signs, and their mean cancels the threshold 
 
 Not run yet: the Python model and every model row, the .noise estimate of the comparator noise and the planted faults. `signoff/pending` lists each of them. The bench `comparator_delay` is in the configuration for the model and has no row yet, so signoff does not run it.
 
-## Building and testing
+## Setting up and testing
 
-The tools are ngspice 45 with d_cosim, Icarus Verilog 13, Magic and KLayout with the SKY130 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` for the sequencer, Python 3 with NumPy and pytest, GNU make, and `signoff`, the sign-off command, which the project needs and does not contain. The test command is
+To read a resonator, and to run the whole test:
 
+    make measure F=1.2e6 Q=150 RM=200e3 CORNER=ss_cold
     make ci
 
-It builds the sequencer image for d_cosim and the GDS of the four drawn cells from their scripts (`make layout`), runs the sequencer bench, the reset test and pytest (`make test`), and then runs `signoff run` on every configuration in `signoff/` side by side, each whole. Each log is printed, followed by one verdict line a configuration. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints first. `.ci/run` installs what the project uses and calls `make ci`.
+`make measure` picks DIV, N, EXC_LEN, SETTLE_LEN and the C_int code by the datasheet's rules (`doc/datasheet.md`), runs the model's block runs at that corner through `signoff sim` and then the model, and prints the pins, the expected M, MF, N1 and N2, and f and Q with their errors against the resonator's own values. It takes about a minute. `SIM=transistors` runs the same case as a whole-circuit deck instead, which takes tens of minutes for each millisecond of measurement. A resonator outside 0.1 to 2 MHz, Q 50 to 600 or R_m 50 to 500 kOhm, or one that no code can read, gets a message that names the limit and what to change, and no figure.
+
+The tools are ngspice 45 with d_cosim, Icarus Verilog 13, Magic and KLayout with the SKY130 PDK under `$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` for the sequencer, Python 3 with NumPy, matplotlib (for `doc/plots.py`) and pytest, GNU make, and `signoff`, the sign-off command, which the project needs and does not contain. `make ci` is the test command. It builds the sequencer image for d_cosim and the GDS of the four drawn cells from their scripts (`make layout`), runs the sequencer benches, the reset test and pytest (`make test`), and then runs `signoff run` on every configuration in `signoff/` side by side, each whole, with the sequencer's flow (`make seq-flow`) beside them. Each log is printed, followed by one verdict line a configuration. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints first. `.ci/run` installs what the project uses and calls `make ci`.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -137,7 +140,7 @@ It builds the sequencer image for d_cosim and the GDS of the four drawn cells fr
 | `signoff/daerc_cint.toml` | analog | DRC, LVS and `cint_bank` (C at code 7 over code 1) |
 | `signoff/daerc_comparator.toml` | analog | DRC, LVS, `offset` over 20 fixed-seed samples, and `comparator_ringdown` as a stretch row |
 
-The sequencer is routed by `make seq-flow`, which `make ci` does not run. `flow/run.sh` takes `rtl/daerc_sequencer.sv` through the stock OpenROAD-flow-scripts on sky130_fd_sc_hd at 50 MHz, with the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty as the flow's two corners. It then times the routed design once for each corner, with that corner's Liberty alone and parasitics extracted with the kit's largest or smallest RC, and prints the router's violation count and the worst setup and hold slack. The two libraries stand for ss_cold and ff_hot in the table above, because sky130 is slowest cold at low supply and fastest hot. The SDC (`flow/constraint.sdc`) gives every port 4 ns outside the block and a 5% derate early and late, and it has no exceptions. The flow takes about 6 minutes on 2 cores, and everything it writes goes to `build/flow/`. `make seq-flow-png` then draws `doc/layout/daerc_sequencer.png`.
+The sequencer is routed by `make seq-flow`. `flow/run.sh` takes `rtl/daerc_sequencer.sv` through the stock OpenROAD-flow-scripts on sky130_fd_sc_hd at 50 MHz, with the slow (ss_n40C_1v60) and fast (ff_100C_1v95) Liberty as the flow's two corners. It then times the routed design once for each corner, with that corner's Liberty alone and parasitics extracted with the kit's largest or smallest RC, and prints the router's violation count and the worst setup and hold slack. The two libraries stand for ss_cold and ff_hot in the table above, because sky130 is slowest cold at low supply and fastest hot. The SDC (`flow/constraint.sdc`) gives every port 4 ns outside the block and a 5% derate early and late, and it has no exceptions. The flow takes about 5 minutes on 2 cores, and everything it writes goes to `build/flow/`. Signoff refuses a bench that reads no netlist of the circuit, so the flow's three rows stand in `signoff/pending` as `tool:` rows, and the make target fails CI on a router violation or a negative slack. `make seq-flow-png` then draws `doc/layout/daerc_sequencer.png`.
 
 The block decks include the schematics of the blocks that are not drawn yet (front end, bias, thresholds) as part of their fixture, so that an analog configuration lists its drawn cells alone. Where a configuration lists such a block as a cell, signoff drops the deck's copy and uses its own.
 
@@ -157,7 +160,8 @@ While designing, `signoff sim signoff/daerc.toml BENCH --corner tt` runs one ben
 | `tests/` | sequencer benches in SystemVerilog, pytest of the count reduction, of the d_cosim log check and of the replay cases |
 | `tests/cases/seq/` | generated COMP edge lists and expected counts for the replay bench |
 | `tests/faults/` | planted faults for the sign-off fault check |
-| `daerc/` | count reduction and the d_cosim log check in Python |
+| `daerc/` | the model (`model.py`), its block runs (`blocks.py`), the count reduction, the replay-case generator, `make measure` and the d_cosim log check, in Python |
+| `doc/datasheet.md` | the datasheet, and `doc/plots.py` with the curves it draws in `doc/plots/` |
 | `signoff/` | sign-off configurations, the copies of the locked limits, and the pending list |
 | `doc/design_review.rst` | review findings and what covers them |
 | `doc/crossings.md` | block benches at the crossings |
