@@ -17,7 +17,7 @@ In phi1d the OTA first stage pushes gm1 x Vos into XM, and the helper holds VOUT
 
 release level = (gm1/Gm_h + 1 + C_VG/C_int) x (Vos + OTA systematic offset) + injection.
 
-The injection term is small, -1 to -9 mV at VOUT. The first cut had the OTA's own systematic offset of 2.3, 2.0 and 3.7 mV (tt, ss_cold, ff_hot) on top of the forced one, and the weak helper above, so the level moved by 43 to 48 mV per mV of forced offset. We trimmed the OTA systematic offset by making XM4 6% wider than XM3, which leaves -0.65, -0.74 and +0.55 mV, and the helper was rebuilt as described above.
+The injection term is small, -1 to -9 mV at VOUT. The first cut had the OTA's own systematic offset of 2.3, 2.0 and 3.7 mV (tt, ss_cold, ff_hot) on top of the forced one, and the weak helper above, so the level moved by 43 to 48 mV per mV of forced offset. The OTA systematic offset was trimmed by making XM4 6% wider than XM3, which leaves -0.65, -0.74 and +0.55 mV, and the helper was rebuilt as described above.
 
 | Attempt | tt | ss_cold | ff_hot |
 |---|---|---|---|
