@@ -237,7 +237,7 @@ def tone_case(name, tone, seed, nsel=1):
         raise ValueError(f"{name}: a TAP 0 edge lies on the window start; move START")
 
     # The tone repeats every drive period, so any window of 32 periods holds as many rising
-    # edges as another. We take the windows 24 and 58 periods into the frequency window.
+    # edges as another. The windows start 24 and 58 periods into the frequency window.
     q_edges = []
     for tap, offset in ((1, 24), (2, 58)):
         rising, _ = split(lists[tap][1], window + offset * period)

@@ -10,6 +10,7 @@ from collections import defaultdict
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -81,6 +82,10 @@ def sweep_plot(run, out, label, x_key, y_key, x_scale, xlabel, ylabel, limit, na
     for bound in (-limit, limit):
         axes.axhline(bound, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xscale("log")
+    # the sweep's own points as ticks, in plain numbers
+    ticks = [x * x_scale for x in spread(model_cases(run, "tt"), label, x_key, y_key)[0]]
+    axes.set_xticks(ticks, [f"{tick:g}" for tick in ticks], fontsize=7)
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
     axes.grid(True, which="both", linewidth=0.3)

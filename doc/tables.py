@@ -104,7 +104,10 @@ def results(run, logs):
         bench, figure = row["figure"].split(".")
         for corner in CORNERS:
             found = table.get((row["name"], corner))
-            if found:
+            if found and "statistic" in row:
+                worst = max((value for value, _, _ in found), key=abs)
+                cells.append(f"{number(worst)} ({mark(row)}, {row['statistic']} of {row['samples']} samples)")
+            elif found:
                 cells.append(cell(found, mark(row)))
             elif bench.startswith("seq_") and corner == LOGGED_CORNER.get(figure, "tt") and figure in other:
                 cells.append(f"{number(other[figure])} ({'routed' if bench == 'seq_flow' else 'RTL'})")

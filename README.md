@@ -51,10 +51,11 @@ Test mode (TMODE high) uses C_rep in place of C_p and takes the tone on TEST. Af
 
 ## Results
 
-Two runs made the figures below, and both are transistor simulations in ngspice.
+Three runs made the transistor figures below, all in ngspice.
 
-- Extracted: `.ci/run` on a clean clone of commit 83dbe0a (29 min 52 s on 8 cores, with an empty HOME). The OTA, helper, C_int bank and comparator are their Magic extractions; the bias tree, thresholds and front end are schematics. `signoff/daerc.toml` ended SIGNOFF OPEN, with every failure on the pending list, and the four drawn-cell configurations ended SIGNOFF PASS. A `signoff sim` run of the schematic column below shared the machine with the first 6 minutes of this run (one ngspice job, the schematic reference case). `.ci/run` on a clean clone of commit 845d498, which changes only documents and the corner of one stretch row, ran alone on the machine in 29 min 47 s, ended with the same verdicts and printed the same figures, apart from that row.
-- Schematic: `signoff sim signoff/daerc.toml ref short testmode offset ota_loop helper_loop az_loop startup --schematic -j 8` at the same commit (21 min 27 s), with every cell from its schematic.
+- Extracted: `signoff run signoff/daerc.toml` at commit 0ffab1c (about 34 min on 8 cores, faults included), with `make build` first. The OTA, helper, C_int bank and comparator are their Magic extractions; the bias tree, thresholds and front end are schematics. It ended SIGNOFF OPEN with every failure on the pending list. Its figures equal those of `.ci/run` on a clean clone of commit 83dbe0a to the digits shown, although the sequencer's count start moved by one clock since (commit fcf668b); the four drawn-cell configurations were last run whole by that CI run, where they ended SIGNOFF PASS, and their cells have not changed since.
+- Schematic: `signoff sim signoff/daerc.toml ref short testmode offset ota_loop helper_loop az_loop startup --schematic -j 8` at commit 83dbe0a (21 min 27 s), with every cell from its schematic. The sequencer then started its count one clock sooner (see `doc/failures/sequencer.md`); the analog cells are the same.
+- Model: the model bench (`benches/model.py`) in the run at 0ffab1c, with its parameters from block runs on the extracted netlist at each corner.
 
 | Row of the specification | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -70,13 +71,35 @@ Two runs made the figures below, and both are transistor simulations in ngspice.
 | Helper loop phase margin (`helper_phase_margin`) | 45 deg min | 80.8 deg | 97.8 deg | 68.6 deg | 73.0 deg | 91.4 deg | 58.7 deg |
 | Auto-zero loop phase margin (`az_phase_margin`) | 45 deg min | 79.0 deg | 64.2 deg | 84.3 deg | 76.7 deg | 62.1 deg | 81.8 deg |
 | Bias start-up (`bias_startup`) | 10 us max | 0.025 us | 0.025 us | 0.025 us | 0.025 us | 0.025 us | 0.025 us |
-| Sequencer bench (`sequencer_bench`) | 0 failures | | | | 0 of 25 cases (RTL, `make test`) | | |
-| Sequencer reset (`sequencer_reset`) | 0 unknown outputs | | | | 0 (RTL, `make test`) | | |
+| Sequencer bench (`sequencer_bench`) | 0 failures | | | | 0 of 25 directed and 21 replayed cases (RTL, `benches/seq_bench.sh` at 0ffab1c) | | |
+| Sequencer reset (`sequencer_reset`) | 0 unknown outputs | | | | 0 (RTL, `benches/seq_reset.sh` at 0ffab1c) | | |
 | Router violations of the routed sequencer (`sequencer_routing`) | 0 | | | | 0 (`make seq-flow`) | | |
-| Worst setup slack at 50 MHz, 5% derate (`sequencer_setup_slack`) | 0 ns min | | | | | 6.197 ns (`make seq-flow`) | 13.704 ns |
-| Worst hold slack, 5% derate (`sequencer_hold_slack`) | 0 ns min | | | | | 0.689 ns (`make seq-flow`) | 0.220 ns |
+| Worst setup slack at 50 MHz, 5% derate (`sequencer_setup_slack`) | 0 ns min | | | | | 6.141 ns (`make seq-flow`) | |
+| Worst hold slack, 5% derate (`sequencer_hold_slack`) | 0 ns min | | | | | | 0.196 ns |
 
-The extracted phase margins of the OTA and the helper come from the drawn OTA, helper and bank together, in both the whole-circuit configuration and the drawn cells' own configurations. The bias start-up does not change with the layout because the bias tree is not drawn. Signoff cannot run the five sequencer rows (see the pending list), so `make test` runs the same benches in the same CI run, and `make seq-flow` gives the flow's three figures (a separate run of commit 31156e8). The model rows and the model agreement of the short case are not measured yet.
+The extracted phase margins of the OTA and the helper come from the drawn OTA, helper and bank together, in both the whole-circuit configuration and the drawn cells' own configurations. The bias start-up does not change with the layout because the bias tree is not drawn. Signoff cannot run the five sequencer rows (see the pending list), so `make test` runs the same benches in CI, and `make seq-flow` gives the flow's three figures (the figures above are from `make seq-flow` at commit 0ffab1c; it prints the worst setup slack of the slow corner and the worst hold slack of the fast one).
+
+Model rows (model bench, run at 0ffab1c):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Reference f error, N = 64, best code (`ref_f_error_model`) | 1500 ppm (stretch 1000 ppm) | 192 ppm | 192 ppm | 192 ppm |
+| Reference Q error (`ref_q_error_model`) | 8% | 2.55% | 2.55% | 2.55% |
+| f error over R_m 50 to 500 kOhm (`rm_f_error_model`) | 2000 ppm | 1248 ppm | 625 ppm | 625 ppm |
+| Model against transistors, short case (`short_model_agreement`) | 400 ppm | 237 ppm (model 434, extracted 671) | 190 ppm (500, 690) | 316 ppm (399, 715) |
+| Q error over Q 200 to 600 (`high_q_error_model_stretch`, stretch) | 4% | 6.18% (missed) | 6.18% (missed) | 6.63% (missed) |
+| Noise at the comparator, CINT = 1, .noise estimate (`noise_at_comparator`, stretch) | 1 mV | 1.58 mV (missed) | 1.64 mV (missed) | 1.83 mV (missed) |
+
+The reference figures are the same at every corner because the count quantises them: the model's edges move by less than a clock. The high-Q stretch row is missed at Q 500, where the C_int rule picks code 1 (-6.2%); the cases at code 2 stay within -3.3%. The noise row is missed by the integrator's output noise at code 1, which is 1.16 to 1.69 mV alone. `doc/failures/model.md` has both. `doc/datasheet.md` has every row at every corner, with the curves.
+
+Planted faults (`[[fault]]` in `signoff/daerc.toml`, each a patch in `tests/faults/` applied to a copy), all four caught in the run at 0ffab1c:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tap_off_by_one` | T200 taken one divider unit high, so T200/T50 is 5 | `ref_q_error_model`: 13.3% against 8% (model) |
+| `clamp_well_on_vdda` | the clamp pfet's n-well on VDDA instead of VMID | `integrator_drift`: -22.5 uV/us at ff_hot against 10 |
+| `miller_cap_size` | the OTA's Miller capacitor drawn 7.64 um square instead of 9.64 in its layout script | `ota_phase_margin`: 37.7 deg at ff_hot against 45 (extracted) |
+| `blank_div8` | the sequencer's frequency blank of DIV/8 instead of DIV/4 | the sequencer bench's unlisted miss `chatter_in_blank` |
 
 Drawn cells in the same CI run (their own configurations, extracted):
 
@@ -119,7 +142,7 @@ The same CI run also printed the following figures (extracted).
 
 The two edges' errors have opposite signs, and their mean cancels the threshold residual. The short case's period error grew from about 300 ppm on the schematic to about 700 ppm extracted; `doc/failures/comparator.md` gives the causes (wire capacitance on the comparator's second and third stages, and charge from its switch nodes into VMID) and what the present layout mends.
 
-Not run yet: the Python model and every model row, the .noise estimate of the comparator noise and the planted faults. `signoff/pending` lists each of them. The bench `comparator_delay` is in the configuration for the model and has no row yet, so signoff does not run it.
+The bench `comparator_delay` has no row, so signoff does not run it; the model's comparator delay comes from `benches/model_comparator.sp`.
 
 ## Setting up and testing
 

@@ -57,9 +57,20 @@ The pins follow from the resonator's expected frequency, Q and R_m by these rule
 5. NSEL is high (N = 64) when the ring-down stays above 20 mV for 68 periods, and low (N = 16) when it does so for 20. A ring-down that does not last 20 periods cannot be read.
 6. QEN may be high when the ring-down passes the 200 mV tap for two periods with 25% to spare. Otherwise Q is not read.
 
-At 1 MHz and Q 100 the rules give the following. Q can be read up to R_m of about 250 kOhm.
+At 1 MHz and Q 100 the rules give the following. Q is read up to 200 kOhm of this sweep, and not from 300 kOhm on.
 
-RMCODES
+| R_m | C_int code | EXC_LEN | SETTLE_LEN | N | ring-down | Q read |
+|---|---|---|---|---|---|---|
+| 50 kOhm | 3 | 2 | 4 | 64 | 349.0 mV | yes |
+| 75 kOhm | 2 | 2 | 4 | 64 | 352.5 mV | yes |
+| 100 kOhm | 2 | 3 | 4 | 64 | 299.8 mV | yes |
+| 150 kOhm | 1 | 2 | 4 | 64 | 351.7 mV | yes |
+| 200 kOhm | 1 | 3 | 4 | 64 | 299.1 mV | yes |
+| 300 kOhm | 1 | 3 | 4 | 64 | 199.9 mV | no |
+| 400 kOhm | 1 | 3 | 4 | 16 | 150.1 mV | no |
+| 500 kOhm | 1 | 3 | 4 | 16 | 120.2 mV | no |
+
+The ring-down is the model's amplitude at the frequency release at tt, from the model bench's R_m sweep in the run at commit 0ffab1c (`signoff run signoff/daerc.toml`, about 34 min on 8 cores, faults included); the pins do not depend on the corner, because the rules take the lowest supply. The table is printed by `python3 doc/tables.py` from that run's folder.
 
 For example, `make measure F=1.2e6 Q=150 RM=200e3 CORNER=ss_cold` picks DIV 42, N = 64, EXC_LEN 2, SETTLE_LEN 5 and CINT 1. The drive is then 0.8% below the resonance, 1.2 times the resonator's bandwidth, and the ring-down of about 130 mV does not pass the 200 mV tap twice, so the command says that Q is not read and gives the frequency alone. `make measure ... SIM=transistors` runs the same case on the whole circuit instead of the model (minutes for each ring-down).
 
@@ -76,11 +87,60 @@ A part passes when it is inside both windows. Without a tone the sequencer ends 
 
 ## Supply and energy
 
-SUPPLY
+The analog supply draws 151.5 uA on average over the reference run at tt, from 12 us to DONE (`supply_current`, extracted core, run at commit 0ffab1c). That run reads frequency alone with EXC_LEN 1 where the pins above have 3; taking its mean current over the 1.54 ms that the reference resonator needs at those pins with Q gives 151.5 uA x 1.8 V x 1.54 ms = 420 nJ, and 210 nJ without Q. The current in the Q steps has not been simulated on its own.
+
+The sequencer's supply is not simulated in ngspice. The stock flow's `report_power` on the routed sequencer (`make seq-flow` at commit 0ffab1c) gives 1.77 mW with the slow Liberty and 2.79 mW with the fast one at 50 MHz, with OpenSTA's default activity on the data nets and no activity from simulation. The clock tree's share, 0.56 mW with the slow Liberty, does not depend on that activity, and it alone is 0.87 uJ over a measurement with Q, twice the analog part. The sequencer has no clock gate, so it draws that power whenever CLK runs.
 
 ## Performance
 
-RESULTS
+Every row of the specification and of the project's configuration, at each corner where it runs. Each figure says where it comes from:
+
+- E: transistors in ngspice, with the OTA, helper, C_int bank and comparator as their extracted layouts and the bias tree, thresholds and front end from their schematics (signoff's `spec/values.csv` calls such a netlist schematic, because not every block is drawn);
+- S: transistors, a bench of undrawn blocks alone (schematic);
+- M: the model, with its parameters from block runs on the E netlist at the same corner;
+- RTL: the sequencer in Icarus (`make test`), or alone in d_cosim; routed: `make seq-flow`, setup timed with the slow Liberty and hold with the fast.
+
+The E, S and M figures come from the run at commit 0ffab1c (`signoff run signoff/daerc.toml`, about 34 min on 8 cores, faults included); the RTL and routed figures from `benches/seq_bench.sh`, `benches/seq_reset.sh` and `make seq-flow` at the same commit. Ranges are over 20 fixed-seed mismatch samples. The table is printed by `python3 doc/tables.py build/signoff/daerc --log ...` with those three logs.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Comparator period error against series resonance over 16 cycles, short case, extracted core (transistors) (`short_period_error`) | -1200 to 1200 ppm | 671.1 (E) | 689.8 (E) | 714.9 (E) |
+| Sequencer count of the short case against the comparator's own edges (transistors) (`short_count`) | -1 to 1 counts | -0.2575 (E) | 0.2275 (E) | 0.2075 (E) |
+| Test-mode M for a 1 MHz tone at N = 16 (transistors) (`testmode_m`) | 799 to 801 counts | 800 (E) | 800 (E) | 800 (E) |
+| Frequency error of one measurement, reference case, N = 64 (transistors) (`ref_f_error`) | -1500 to 1500 ppm | -36.07 (E) |  |  |
+| Mean analog supply current over a measurement (transistors) (`supply_current`) | 180 uA max | 151.5 (E) |  |  |
+| Residual at the 0 mV tap after auto-zero, fixed-seed mismatch (extracted) (`residual_after_az`) | -3 to 3 mV | -0.3963 to -0.1859 (E, 20 values) |  |  |
+| Residual at the 0 mV tap after auto-zero, nominal devices at every corner (extracted) (`residual_after_az_corners`) | -3 to 3 mV | -0.3883 (E) | 0.1922 (E) | -0.592 (E) |
+| Comparator offset before auto-zero, fixed-seed mismatch (reported) (`offset_before_az`) | none, reported, stretch | 4.488 to 27.7 (E, 20 values) |  |  |
+| Integrator OTA loop phase margin, worst over C_int codes and modes (`ota_phase_margin`) | 45 deg min | 55.5 (E) | 53.41 (E) | 51.92 (E) |
+| Helper precharge loop phase margin, worst over C_int codes (`helper_phase_margin`) | 45 deg min | 72.99 (E) | 91.38 (E) | 58.68 (E) |
+| Comparator preamp loop phase margin during auto-zero (`az_phase_margin`) | 45 deg min | 76.68 (E) | 62.06 (E) | 81.84 (E) |
+| Bias tree start-up to 95% of every branch current (`bias_startup`) | 10 us max | 0.02452 (S) | 0.0249 (S) | 0.02548 (S) |
+| Frequency error, reference case, N = 64, best C_int code (model) (`ref_f_error_model`) | 1500 ppm max | 192.4 (M) | 192.4 (M) | 192.4 (M) |
+| Frequency error, reference case, stretch (model) (`ref_f_error_model_stretch`) | 1000 ppm max, stretch | 192.4 (M) | 192.4 (M) | 192.4 (M) |
+| Q error, reference case (model) (`ref_q_error_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
+| Q error over Q 200 to 600, stretch (model) (`high_q_error_model_stretch`) | 4 % max, stretch | 6.18 (M) | 6.18 (M) | 6.63 (M) |
+| Frequency error at 1 MHz over R_m 50 to 500 kOhm, each at its best C_int code (model) (`rm_f_error_model`) | 2000 ppm max | 1248 (M) | 625.4 (M) | 625.4 (M) |
+| Model against transistors on the short-case period error (`short_model_agreement`) | 400 ppm max | 236.7 (M) | 190.3 (M) | 316 (M) |
+| Self-checking sequencer bench around the model (`sequencer_bench`) | 0 failures max | 0 (RTL) |  |  |
+| Outputs unknown after reset in Icarus (`sequencer_reset`) | 0 outputs max | 0 (RTL) |  |  |
+| Routed sequencer on sky130_fd_sc_hd, router violations (`sequencer_routing`) | 0 violations max | 0 (routed) |  |  |
+| Worst setup slack at 50 MHz, slow and fast corners, 5% derate (`sequencer_setup_slack`) | 0 ns min |  | 6.141 (routed) |  |
+| Worst hold slack, slow and fast corners, 5% derate (`sequencer_hold_slack`) | 0 ns min |  |  | 0.196 (routed) |
+| Release level with +-3 mV forced OTA offset, precharge and release (extracted OTA, helper and bank) (`release_level_offset`) | 100 mV max | 128.7 (E) | 131 (E) | 135 (E) |
+| d_cosim warnings of a co-simulation out of step with the analog time steps, short case (transistors) (`short_cosim_warnings`) | 0 warnings max | 0 (E) | 0 (E) | 0 (E) |
+| d_cosim warnings, test mode (transistors) (`testmode_cosim_warnings`) | 0 warnings max | 0 (E) | 0 (E) | 0 (E) |
+| d_cosim warnings, reference case (transistors) (`ref_cosim_warnings`) | 0 warnings max | 0 (E) |  |  |
+| M over 16 periods of a 1.0009 MHz comparator stand-in through d_cosim (`cosim_smoke_count`) | 799 to 801 counts | 800 (RTL) |  |  |
+| VOUT drift with the resonator at rest after release, worst over C_int codes (extracted OTA, helper and bank) (`integrator_drift`) | -10 to 10 uV/us | 1.051 (E) | 0.8477 (E) | 1.041 (E) |
+| T200 over T50, both above VMID through the mux, fixed-seed mismatch; the Q formula takes ln 4 (schematic) (`tap_ratio`) | 3.98 to 4.02 ratio | 3.988 to 4.009 (S, 20 values) |  |  |
+| OTA gain at 1 MHz with the code-7 load; 46 dB is the plan's 200 MHz gain-bandwidth (extracted OTA) (`ota_gain_bandwidth`) | 46.02 dB min, stretch | 46.3 (E) | 45.88 (E) | 46.33 (E) |
+| OTA input offset, 3 sigma about the mean over 20 fixed-seed samples; 3 mV is the plan's budget (extracted OTA) (`ota_offset_spread`) | 3 mV max, stretch | 3.552 (E, 3sigma of 20 samples) |  |  |
+| Swing left at the ring-down's peak, reference amplitude at code 1, with the OTA and helper mismatch (extracted OTA, helper and bank) (`release_headroom_code1`) | 0 mV min, stretch |  | 5.862 to 138.4 (E, 20 values) |  |
+| Noise at the comparator input at CINT = 1, integrator from 10 kHz and the comparator's preamp, rms; 1 mV is the plan's budget (.noise estimate) (`noise_at_comparator`) | 1 mV max, stretch | 1.582 (M) | 1.64 (M) | 1.83 (M) |
+| ERR high at the end of a measurement with RES_P and RES_N open (transistors) (`absent_resonator_err`) | 1 flag min | 1 (E) |  |  |
+
+One row that gates is missed: `release_level_offset` (100 mV) stands in the pending list with four recorded attempts as out of reach with this architecture; the release budget in the C_int rule above carries the 140 mV instead. Of the stretch rows, which gate nothing, the Q error over Q 200 to 600 (6.6% against 4%), the noise at the comparator (1.8 mV against 1 mV), the OTA gain at 1 MHz at ss_cold and the OTA offset spread are missed.
 
 ## Curves
 
@@ -106,6 +166,6 @@ The model in `daerc/model.py` follows one measurement through the blocks, with i
 - Comparator. Each crossing of the threshold is delayed by the comparator's delay at that slope, read from a run of the drawn comparator with 1 MHz sinusoids of 5 to 640 mV after the same auto-zero (`benches/model_comparator.sp`). Noise is turned into time by the slope at each crossing, from seeded draws.
 - Sequencer. The edges are counted by `daerc/reduction.py`, which applies the sequencer's edge rules and clock quantisation to M, MF, N1 and N2, and the errors are taken against the resonator's own series resonance and Q.
 
-The noise is an estimate from `.noise`, because ngspice's devices are silent in a transient run. It adds the integrator's output noise from 10 kHz at each code (`model_integrator`) and the comparator's preamp noise with its auto-zero loop closed (`benches/model_noise.sp`), which overstates the bandwidth of the open preamp that compares. NOISE
+The noise is an estimate from `.noise`, because ngspice's devices are silent in a transient run. It adds the integrator's output noise from 10 kHz at each code (`model_integrator`) and the comparator's preamp noise with its auto-zero loop closed (`benches/model_noise.sp`), which overstates the bandwidth of the open preamp that compares. At CINT = 1 the estimate is 1.58, 1.64 and 1.83 mV rms at tt, ss_cold and ff_hot (model bench, in the run at commit 0ffab1c): the comparator's 0.75, 1.16 and 0.70 mV with the integrator's 1.39, 1.16 and 1.69 mV. It misses the plan's 1 mV budget, a stretch row. The model's seeded cases carry it as jitter at each crossing, so the f and Q errors above include it.
 
-The model leaves out the comparator's charge into VMID and the integrator's large-signal behaviour. On the short case it gives AGREEMENT.
+The model leaves out the comparator's charge into VMID and the integrator's large-signal behaviour. On the short case it gives 434, 500 and 399 ppm at tt, ss_cold and ff_hot, against 671, 690 and 715 ppm from the transistors with the extracted core, so the two are 237, 190 and 316 ppm apart, inside the 400 ppm of `short_model_agreement` (run at commit 0ffab1c). The model is lower at every corner; the comparator's charge into VMID, which it leaves out, is the likely cause, and it has not been traced.

@@ -6,7 +6,7 @@ XM6 went to L 0.5 um and the bias units to 6/2, which raised the DC gain to abou
 
 ## Phase margin at code 7 with the plain nulling resistor
 With Cc at 0.143 pF and Rz of 11.5 kOhm the zero sat near 100 MHz and the worst case (code 7) had 47 deg at tt.
-We raised Rz to 24.5 kOhm so that the left-half-plane zero lands on the second pole (about 50 MHz with 1.5 pF on VOUT). Code 7 then reached 56 deg in sensor mode at tt.
+Rz was raised to 24.5 kOhm so that the left-half-plane zero lands on the second pole (about 50 MHz with 1.5 pF on VOUT). Code 7 then reached 56 deg in sensor mode at tt.
 
 ## Systematic offset from unequal drain voltages
 With a 4/4 mirror load, mir sat 0.5 V below XM, and the drain-voltage difference across the pair and the load gave about 5 mV of systematic input offset. After release this moved VOUT by 168 mV at code 1.
