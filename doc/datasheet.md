@@ -154,7 +154,17 @@ The curves are drawn by `doc/plots.py` from the model bench's output and the sho
 
 ![short-case period error at each corner](plots/short_period_error.png)
 
-The drawn core is shown in `doc/layout/` (OTA, helper, C_int bank, comparator and the routed sequencer).
+The drawn cells, from the GDS that their scripts build (`make layout-png`, which draws with `layout/png.py`), and the routed sequencer from the flow's GDS (`make seq-flow-png`):
+
+![OTA](layout/daerc_ota.png)
+
+![helper](layout/daerc_helper.png)
+
+![C_int bank](layout/daerc_cint.png)
+
+![comparator](layout/daerc_comparator.png)
+
+![routed sequencer](layout/daerc_sequencer.png)
 
 ## Model
 
