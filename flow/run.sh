@@ -15,8 +15,11 @@ export TMPDIR=/tmp
 rm -rf "$work"
 mkdir -p "$work"
 
-# Flow
-make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$work" \
+# Flow. Under make ci this script runs inside make -k -j, whose flags reach a nested make through
+# MAKEFLAGS, and the stock Makefile then stops at once on "No rule to make target
+# .../2_1_floorplan.sdc", a file that one of its steps writes on the side. It gets a make of its own.
+env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES \
+  make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME="$work" \
   > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log" >&2; echo "flow failed" >&2; exit 1; }
 [ -s "$results/6_final.odb" ] || { echo "no 6_final.odb" >&2; exit 1; }
 
