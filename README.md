@@ -53,9 +53,9 @@ Test mode (TMODE high) uses C_rep in place of C_p and takes the tone on TEST. Af
 
 Three runs made the transistor figures below, all in ngspice.
 
-- Extracted: `signoff run signoff/daerc.toml` at commit 0ffab1c (about 34 min on 8 cores, faults included), with `make build` first. The OTA, helper, C_int bank and comparator are their Magic extractions; the bias tree, thresholds and front end are schematics. It ended SIGNOFF OPEN with every failure on the pending list. Its figures equal those of `.ci/run` on a clean clone of commit 83dbe0a to the digits shown, although the sequencer's count start moved by one clock since (commit fcf668b); the four drawn-cell configurations were last run whole by that CI run, where they ended SIGNOFF PASS, and their cells have not changed since.
+- Extracted: `.ci/run` on a clean clone of commit 13a56da with an empty HOME (36 min 11 s on 8 cores). The OTA, helper, C_int bank and comparator are their Magic extractions; the bias tree, thresholds and front end are schematics. `signoff/daerc.toml` ended SIGNOFF OPEN, with every failure on the pending list and all four planted faults caught; the four drawn-cell configurations ended SIGNOFF PASS; `make seq-flow` printed the flow figures below. Before it, `signoff run signoff/daerc.toml` at commit 0ffab1c (about 34 min) gave the same `spec/values.csv` and model output line for line; the datasheet names that run. The whole-circuit figures also equal those of the CI run of commit 83dbe0a to the digits shown, although the sequencer's count start moved by one clock since (commit fcf668b).
 - Schematic: `signoff sim signoff/daerc.toml ref short testmode offset ota_loop helper_loop az_loop startup --schematic -j 8` at commit 83dbe0a (21 min 27 s), with every cell from its schematic. The sequencer then started its count one clock sooner (see `doc/failures/sequencer.md`); the analog cells are the same.
-- Model: the model bench (`benches/model.py`) in the run at 0ffab1c, with its parameters from block runs on the extracted netlist at each corner.
+- Model: the model bench (`benches/model.py`) in the CI run of 13a56da (and the same in the run at 0ffab1c), with its parameters from block runs on the extracted netlist at each corner.
 
 | Row of the specification | Limit | Schematic tt | ss_cold | ff_hot | Extracted tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -71,15 +71,15 @@ Three runs made the transistor figures below, all in ngspice.
 | Helper loop phase margin (`helper_phase_margin`) | 45 deg min | 80.8 deg | 97.8 deg | 68.6 deg | 73.0 deg | 91.4 deg | 58.7 deg |
 | Auto-zero loop phase margin (`az_phase_margin`) | 45 deg min | 79.0 deg | 64.2 deg | 84.3 deg | 76.7 deg | 62.1 deg | 81.8 deg |
 | Bias start-up (`bias_startup`) | 10 us max | 0.025 us | 0.025 us | 0.025 us | 0.025 us | 0.025 us | 0.025 us |
-| Sequencer bench (`sequencer_bench`) | 0 failures | | | | 0 of 25 directed and 21 replayed cases (RTL, `benches/seq_bench.sh` at 0ffab1c) | | |
-| Sequencer reset (`sequencer_reset`) | 0 unknown outputs | | | | 0 (RTL, `benches/seq_reset.sh` at 0ffab1c) | | |
+| Sequencer bench (`sequencer_bench`) | 0 failures | | | | 0 of 25 directed and 21 replayed cases (RTL, `make test` in the CI run of 13a56da) | | |
+| Sequencer reset (`sequencer_reset`) | 0 unknown outputs | | | | 0 (RTL, `make test` in the CI run of 13a56da) | | |
 | Router violations of the routed sequencer (`sequencer_routing`) | 0 | | | | 0 (`make seq-flow`) | | |
 | Worst setup slack at 50 MHz, 5% derate (`sequencer_setup_slack`) | 0 ns min | | | | | 6.141 ns (`make seq-flow`) | |
 | Worst hold slack, 5% derate (`sequencer_hold_slack`) | 0 ns min | | | | | | 0.196 ns |
 
-The extracted phase margins of the OTA and the helper come from the drawn OTA, helper and bank together, in both the whole-circuit configuration and the drawn cells' own configurations. The bias start-up does not change with the layout because the bias tree is not drawn. Signoff cannot run the five sequencer rows (see the pending list), so `make test` runs the same benches in CI, and `make seq-flow` gives the flow's three figures (the figures above are from `make seq-flow` at commit 0ffab1c; it prints the worst setup slack of the slow corner and the worst hold slack of the fast one).
+The extracted phase margins of the OTA and the helper come from the drawn OTA, helper and bank together, in both the whole-circuit configuration and the drawn cells' own configurations. The bias start-up does not change with the layout because the bias tree is not drawn. Signoff cannot run the five sequencer rows (see the pending list), so `make test` runs the same benches in CI, and `make seq-flow` gives the flow's three figures (the figures above are from `make seq-flow` in the CI run of 13a56da, the same as at commit 0ffab1c; it prints the worst setup slack of the slow corner and the worst hold slack of the fast one).
 
-Model rows (model bench, run at 0ffab1c):
+Model rows (model bench, CI run of 13a56da):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ Model rows (model bench, run at 0ffab1c):
 
 The reference figures are the same at every corner because the count quantises them: the model's edges move by less than a clock. The high-Q stretch row is missed at Q 500, where the C_int rule picks code 1 (-6.2%); the cases at code 2 stay within -3.3%. The noise row is missed by the integrator's output noise at code 1, which is 1.16 to 1.69 mV alone. `doc/failures/model.md` has both. `doc/datasheet.md` has every row at every corner, with the curves.
 
-Planted faults (`[[fault]]` in `signoff/daerc.toml`, each a patch in `tests/faults/` applied to a copy), all four caught in the run at 0ffab1c:
+Planted faults (`[[fault]]` in `signoff/daerc.toml`, each a patch in `tests/faults/` applied to a copy), all four caught in the CI run of 13a56da:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -125,7 +125,7 @@ Project rows, which the specification does not set (extracted, same CI run unles
 | d_cosim warnings in the short, test-mode and reference runs (the reference at tt alone) | 0 | 0 | 0 | 0 |
 | Sequencer alone in d_cosim, M (`cosim_smoke_count`) | 799 to 801 | 800 | | |
 
-The headroom row ran at tt in the CI run of 83dbe0a (102.5 to 226.3 mV); it now runs at ss_cold, and the figure above is from the CI run of 845d498.
+The headroom row ran at tt in the CI run of 83dbe0a (102.5 to 226.3 mV); it has run at ss_cold since the CI run of 845d498, and the figure above is the same in the CI run of 13a56da.
 
 The same CI run also printed the following figures (extracted).
 

@@ -100,7 +100,7 @@ Every row of the specification and of the project's configuration, at each corne
 - M: the model, with its parameters from block runs on the E netlist at the same corner;
 - RTL: the sequencer in Icarus (`make test`), or alone in d_cosim; routed: `make seq-flow`, setup timed with the slow Liberty and hold with the fast.
 
-The E, S and M figures come from the run at commit 0ffab1c (`signoff run signoff/daerc.toml`, about 34 min on 8 cores, faults included); the RTL and routed figures from `benches/seq_bench.sh`, `benches/seq_reset.sh` and `make seq-flow` at the same commit. Ranges are over 20 fixed-seed mismatch samples. The table is printed by `python3 doc/tables.py build/signoff/daerc --log ...` with those three logs.
+The E, S and M figures come from the run at commit 0ffab1c (`signoff run signoff/daerc.toml`, about 34 min on 8 cores, faults included); the RTL and routed figures from `benches/seq_bench.sh`, `benches/seq_reset.sh` and `make seq-flow` at the same commit. `.ci/run` on a clean clone of commit 13a56da gave the same `spec/values.csv` line for line, the same model bench figures and the same flow, sequencer-bench and reset figures. Ranges are over 20 fixed-seed mismatch samples. The table is printed by `python3 doc/tables.py build/signoff/daerc --log ...` with those three logs.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
