@@ -14,31 +14,9 @@ import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from tables import CORNERS, model_cases  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-
-
-def model_cases(run, corner):
-    """Rows of the model bench's 'case' lines at one corner, as dicts of numbers and words."""
-    log = run / "spec" / "model" / corner / "command.log"
-    if not log.exists():
-        raise SystemExit(f"plots: no model output at {corner} ({log})")
-    cases = []
-    for line in log.read_text().splitlines():
-        if not line.startswith("case ") or " ERR " in line:
-            continue
-        words = line.split()[1:]
-        case = {"label": words[0]}
-        for key, value in zip(words[1::2], words[2::2]):
-            try:
-                case[key] = float(value)
-            except ValueError:
-                case[key] = value
-        cases.append(case)
-    if not cases:
-        raise SystemExit(f"plots: {log} has no case lines")
-    return cases
 
 
 def short_figures(run, corner):
@@ -68,10 +46,13 @@ def spread(cases, label, x_key, y_key):
 
 def sweep_plot(run, out, label, x_key, y_key, x_scale, xlabel, ylabel, limit, name, codes=False):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=90)
+    ticks = []
     for corner in CORNERS:
         cases = model_cases(run, corner)
         xs, mean, low, high = spread(cases, label, x_key, y_key)
         xs_scaled = [x * x_scale for x in xs]
+        if corner == "tt":
+            ticks = xs_scaled
         axes.plot(xs_scaled, mean, "o-", color=COLOURS[corner], label=corner, markersize=3)
         axes.fill_between(xs_scaled, low, high, color=COLOURS[corner], alpha=0.15)
         if codes and corner == "tt":
@@ -82,8 +63,7 @@ def sweep_plot(run, out, label, x_key, y_key, x_scale, xlabel, ylabel, limit, na
     for bound in (-limit, limit):
         axes.axhline(bound, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xscale("log")
-    # the sweep's own points as ticks, in plain numbers
-    ticks = [x * x_scale for x in spread(model_cases(run, "tt"), label, x_key, y_key)[0]]
+    # the sweep's own points at tt as ticks, in plain numbers
     axes.set_xticks(ticks, [f"{tick:g}" for tick in ticks], fontsize=7)
     axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel(xlabel)

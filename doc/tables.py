@@ -10,6 +10,7 @@ table is the model bench's R_m sweep at tt: the pins that the datasheet's rules 
 """
 import argparse
 import csv
+import math
 import re
 import tomllib
 from collections import defaultdict
@@ -117,22 +118,40 @@ def results(run, logs):
     return "\n".join(lines)
 
 
-def rm_table(run):
-    log = run / "spec" / "model" / "tt" / "command.log"
-    seen = {}
+def model_cases(run, corner):
+    """Rows of the model bench's 'case' lines at one corner, as dicts of numbers and words."""
+    log = run / "spec" / "model" / corner / "command.log"
+    if not log.exists():
+        raise SystemExit(f"model cases: no model output at {corner} ({log})")
+    cases = []
     for line in log.read_text().splitlines():
-        if not line.startswith("case rm ") or " ERR " in line:
+        if not line.startswith("case ") or " ERR " in line:
             continue
-        words = line.split()[2:]
-        case = dict(zip(words[0::2], words[1::2]))
-        seen.setdefault(float(case["rm"]), case)
+        words = line.split()[1:]
+        case = {"label": words[0]}
+        for key, value in zip(words[1::2], words[2::2]):
+            try:
+                case[key] = float(value)
+            except ValueError:
+                case[key] = value
+        cases.append(case)
+    if not cases:
+        raise SystemExit(f"model cases: {log} has no case lines")
+    return cases
+
+
+def rm_table(run):
+    seen = {}
+    for case in model_cases(run, "tt"):
+        if case["label"] == "rm":
+            seen.setdefault(case["rm"], case)
     if not seen:
-        raise SystemExit(f"tables: {log} has no R_m cases")
+        raise SystemExit("tables: the model bench at tt has no R_m cases")
     lines = ["| R_m | C_int code | EXC_LEN | SETTLE_LEN | N | ring-down | Q read |", "|---|---|---|---|---|---|---|"]
     for rm, case in sorted(seen.items()):
-        q_read = "yes" if case.get("q_error_pct", "nan") != "nan" else "no"
-        lines.append(f"| {rm / 1e3:.0f} kOhm | {case['code']} | {case['exc']} | {case['settle']} | {case['n']} "
-                     f"| {case['amplitude_mv']} mV | {q_read} |")
+        q_read = "no" if math.isnan(case["q_error_pct"]) else "yes"
+        lines.append(f"| {rm / 1e3:.0f} kOhm | {case['code']:.0f} | {case['exc']:.0f} | {case['settle']:.0f} "
+                     f"| {case['n']:.0f} | {case['amplitude_mv']:.1f} mV | {q_read} |")
     return "\n".join(lines)
 
 
