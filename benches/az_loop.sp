@@ -8,7 +8,7 @@ vssa vssa 0 0
 ibias ibias 0 10u
 ven en_src 0 {vdd}
 ren en_src en 1k
-xbias vdda vssa ibias en ib_ota ib_hlp ib_cmp daerc_bias
+xbias vdda vssa ibias en ib_ota ib_hlp ib_cmp ib_thr daerc_bias
 xdota ib_ota ib_ota vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdhlp ib_hlp ib_hlp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -16,7 +16,7 @@ xdhlp ib_hlp ib_hlp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd
 vtap tap_src 0 0
 rtap0 tap_src tap0 1k
 rtap1 tap_src tap1 1k
-xthr vdda vssa tap0 tap1 vmid vth daerc_thresholds
+xthr vdda vssa ib_thr en 0 tap0 tap1 vmid vth daerc_thresholds
 
 * integrator output at 100 mV off VMID, 2 kOhm and 0.3 pF
 vin vin_src 0 {vdd/2 + 0.1}

@@ -13,7 +13,8 @@ vaz2 az2_src 0 pwl(0 0 1u 0 1.001u {vdd} 3.64u {vdd} 3.641u 0)
 ib_s2000 vdda ib_s2000 10u
 rt0_s2000 tap_src tap0_s2000 1k
 rt1_s2000 tap_src tap1_s2000 1k
-xthr_s2000 vdda 0 tap0_s2000 tap1_s2000 vmid_s2000 vth_s2000 daerc_thresholds
+ithr_s2000 vdda ibthr_s2000 2.5u
+xthr_s2000 vdda 0 ibthr_s2000 vdda 0 tap0_s2000 tap1_s2000 vmid_s2000 vth_s2000 daerc_thresholds
 vin_s2000 vsrc_s2000 0 pwl(0 {vlevel} 4.5u {vlevel} 4.7u {vlevel-0.05} 5u {vlevel-0.05} 5.05e-06 {vlevel+0.05})
 rin_s2000 vsrc_s2000 vin_s2000 2k
 cin_s2000 vin_s2000 0 0.3p
@@ -26,7 +27,8 @@ cc_s2000 comp_s2000 0 5f
 ib_s700 vdda ib_s700 10u
 rt0_s700 tap_src tap0_s700 1k
 rt1_s700 tap_src tap1_s700 1k
-xthr_s700 vdda 0 tap0_s700 tap1_s700 vmid_s700 vth_s700 daerc_thresholds
+ithr_s700 vdda ibthr_s700 2.5u
+xthr_s700 vdda 0 ibthr_s700 vdda 0 tap0_s700 tap1_s700 vmid_s700 vth_s700 daerc_thresholds
 vin_s700 vsrc_s700 0 pwl(0 {vlevel} 4.5u {vlevel} 4.7u {vlevel-0.05} 5u {vlevel-0.05} 5.14286e-06 {vlevel+0.05})
 rin_s700 vsrc_s700 vin_s700 2k
 cin_s700 vin_s700 0 0.3p
@@ -39,7 +41,8 @@ cc_s700 comp_s700 0 5f
 ib_s90 vdda ib_s90 10u
 rt0_s90 tap_src tap0_s90 1k
 rt1_s90 tap_src tap1_s90 1k
-xthr_s90 vdda 0 tap0_s90 tap1_s90 vmid_s90 vth_s90 daerc_thresholds
+ithr_s90 vdda ibthr_s90 2.5u
+xthr_s90 vdda 0 ibthr_s90 vdda 0 tap0_s90 tap1_s90 vmid_s90 vth_s90 daerc_thresholds
 vin_s90 vsrc_s90 0 pwl(0 {vlevel} 4.5u {vlevel} 4.7u {vlevel-0.05} 5u {vlevel-0.05} 6.11111e-06 {vlevel+0.05})
 rin_s90 vsrc_s90 vin_s90 2k
 cin_s90 vin_s90 0 0.3p
@@ -52,7 +55,8 @@ cc_s90 comp_s90 0 5f
 ib_s30 vdda ib_s30 10u
 rt0_s30 tap_src tap0_s30 1k
 rt1_s30 tap_src tap1_s30 1k
-xthr_s30 vdda 0 tap0_s30 tap1_s30 vmid_s30 vth_s30 daerc_thresholds
+ithr_s30 vdda ibthr_s30 2.5u
+xthr_s30 vdda 0 ibthr_s30 vdda 0 tap0_s30 tap1_s30 vmid_s30 vth_s30 daerc_thresholds
 vin_s30 vsrc_s30 0 pwl(0 {vlevel} 4.5u {vlevel} 4.7u {vlevel-0.05} 5u {vlevel-0.05} 8.33333e-06 {vlevel+0.05})
 rin_s30 vsrc_s30 vin_s30 2k
 cin_s30 vin_s30 0 0.3p

@@ -7,14 +7,14 @@ Vdd vdda 0 {vdd}
 Ibias ibias 0 10u
 Ven en_src 0 {vdd}
 Ren en_src en 1k
-xbias vdda 0 ibias en ib_ota ib_hlp ib_cmp daerc_bias
+xbias vdda 0 ibias en ib_ota ib_hlp ib_cmp ib_thr daerc_bias
 xdcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * VMID from the threshold string at the 0 mV tap
 Vtap tap_src 0 0
 Rtap0 tap_src tap0 1k
 Rtap1 tap_src tap1 1k
-xthr vdda 0 tap0 tap1 vmid vth daerc_thresholds
+xthr vdda 0 ib_thr en 0 tap0 tap1 vmid vth daerc_thresholds
 
 * released: phi1 and phi1d low, phi2 high, sensor mode, RES_P held
 Vphi1d phi1d_src 0 0

@@ -22,7 +22,7 @@ ren en_src en 1k
 * Bias and thresholds are not drawn, so the deck brings their schematics as fixture.
 .include cells/daerc_bias.spice
 .include cells/daerc_thresholds.spice
-xbias vdda vssa ibias en ib_ota ib_hlp ib_cmp daerc_bias
+xbias vdda vssa ibias en ib_ota ib_hlp ib_cmp ib_thr daerc_bias
 * stand-ins for the OTA and helper bias diodes
 xdota ib_ota ib_ota vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdhlp ib_hlp ib_hlp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -31,7 +31,7 @@ xdhlp ib_hlp ib_hlp vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd
 vtap tap_src 0 0
 rtap0 tap_src tap0 1k
 rtap1 tap_src tap1 1k
-xthr vdda vssa tap0 tap1 vmid vth daerc_thresholds
+xthr vdda vssa ib_thr en 0 tap0 tap1 vmid vth daerc_thresholds
 
 * integrator output: 2 kOhm source, 0.3 pF of C_int and wiring
 * settle, step below the stored level, ramp up through it, ramp down, hold 1 ms, repeat

@@ -7,7 +7,7 @@ ren en1_src en1 1k
 iref1 0 nref1 10u
 xnref1 nref1 nref1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnsink1 ibias1 nref1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias1 vdda1 0 ibias1 en1 ota1 hlp1 cmp1 daerc_bias
+xbias1 vdda1 0 ibias1 en1 ota1 hlp1 cmp1 thr1 daerc_bias
 vm_ota1 ota1 d_ota1 0
 vm_hlp1 hlp1 d_hlp1 0
 vm_cmp1 cmp1 d_cmp1 0
@@ -22,7 +22,7 @@ ren2 vdda2 en2 1k
 iref2 0 nref2 10u
 xnref2 nref2 nref2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnsink2 ibias2 nref2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbias2 vdda2 0 ibias2 en2 ota2 hlp2 cmp2 daerc_bias
+xbias2 vdda2 0 ibias2 en2 ota2 hlp2 cmp2 thr2 daerc_bias
 vm_ota2 ota2 d_ota2 0
 vm_hlp2 hlp2 d_hlp2 0
 vm_cmp2 cmp2 d_cmp2 0

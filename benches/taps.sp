@@ -7,7 +7,8 @@ Vtap0 tap0_src 0 {vdd*tap0}
 Rtap0 tap0_src tap0 1k
 Vtap1 tap1_src 0 {vdd*tap1}
 Rtap1 tap1_src tap1 1k
-XTHR vdda 0 tap0 tap1 vmid vth daerc_thresholds
+Ithr vdda ib_thr 2.5u
+XTHR vdda 0 ib_thr vdda 0 tap0 tap1 vmid vth daerc_thresholds
 
 .control
 set num_threads=1

@@ -6,8 +6,11 @@
 VDDA vdda 0 {vdd}
 VSSA vssa 0 0
 
-* bench bias, 10 uA sunk from the on-chip PMOS diode
-IBIAS ibias vssa 10u
+* bench bias, 10 uA sunk from the on-chip PMOS diode by an NMOS mirror with its own reference,
+* so the sink stays connected and draws nothing from VDDA while the bias tree is off
+Iref 0 nref 10u
+XNREF nref nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSINK ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 50 MHz clock with 1 ns edges through the board's 50 Ohm
 Vclk clk_src 0 PULSE(0 {vdd} 5n 1n 1n 9n 20n)
@@ -134,7 +137,7 @@ Rexc exc_src exc 1k
 * analog core
 .include cells/daerc_integrator.spice
 .include cells/daerc_core.spice
-XCORE vdda vssa ibias en exc res_p res_n test phi1 phi1d phi2 phiaz phiaz2
+XCORE vdda vssa ibias en vssa exc res_p res_n test phi1 phi1d phi2 phiaz phiaz2
 + tap0 tap1 tmode cint0 cint1 cint2 comp vout vmid daerc_core
 
 * sequencer COMP pin and its wire

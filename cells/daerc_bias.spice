@@ -1,6 +1,6 @@
 * DAERC bias tree
 
-.subckt daerc_bias VDDA VSSA IBIAS EN IB_OTA IB_HLP IB_CMP
+.subckt daerc_bias VDDA VSSA IBIAS EN IB_OTA IB_HLP IB_CMP IB_THR
 
 * enable
 * 0.42/0.15 n, 0.84/0.15 p: minimum logic inverter, drives one gate
@@ -25,6 +25,9 @@ XM3B XB PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58
 XM4B IB_HLP IBIAS XB VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM3C XC PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4C IB_CMP IBIAS XC VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* quarter copy for the VMID buffer, 2.5 uA
+XM3D XD PG VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4D IB_THR IBIAS XD VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 Cw_pg PG VSSA 5f
@@ -36,6 +39,8 @@ Cw_xc XC VSSA 1f
 Cw_ota IB_OTA VSSA 10f
 Cw_hlp IB_HLP VSSA 10f
 Cw_cmp IB_CMP VSSA 10f
+Cw_xd XD VSSA 1f
+Cw_thr IB_THR VSSA 10f
 Cw_enb ENB VSSA 1f
 
 .ends daerc_bias

@@ -1,6 +1,9 @@
 * DAERC threshold string and tap mux
 
-.subckt daerc_thresholds VDDA VSSA TAP0 TAP1 VMID VTH
+.subckt daerc_thresholds VDDA VSSA IB AON HOLD TAP0 TAP1 VMID VTH
+
+* bias input
+XMIB IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * divider, equal units so T200 - T0 is exactly 4 units and T50 - T0 one
 * 5.73/37.25 high_po units of 2.5 kOhm: 36 units give 90 kOhm, 20 uA at 1.8 V
