@@ -13,33 +13,27 @@ include mk/flow.mk
 
 build: seq layout
 
-# The sequencer's own benches run here as well as under signoff (see signoff/pending).
-test: build seq-bench seq-reset
+# The sequencer's benches and flow run under signoff (signoff/daerc.toml).
+test: build
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ is run whole and prints its own verdict. They run side by
 # side, because the reference run alone holds one core for most of the whole-circuit time.
-# The sequencer's flow (make seq-flow) runs beside them, since signoff cannot run it.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RUNS := $(patsubst signoff/%.toml,build/runs/%.log,$(CONFIGS))
-FLOW_LOG := build/runs/seq_flow.log
 
 signoff: build
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep -v '^$$'
 	@rm -rf build/runs
-	@$(MAKE) --no-print-directory -k -j $(words $(CONFIGS) x) $(RUNS) $(FLOW_LOG); status=$$?; \
-	for log in $(RUNS) $(FLOW_LOG); do echo "== $$log"; cat $$log; done; \
-	for log in $(RUNS) $(FLOW_LOG); do echo "$$log: $$(tail -n 1 $$log)"; done; \
+	@$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) $(RUNS); status=$$?; \
+	for log in $(RUNS); do echo "== $$log"; cat $$log; done; \
+	for log in $(RUNS); do echo "$$log: $$(tail -n 1 $$log)"; done; \
 	exit $$status
 
 build/runs/%.log: signoff/%.toml
 	@mkdir -p build/runs
 	signoff run $< > $@ 2>&1
-
-$(FLOW_LOG):
-	@mkdir -p build/runs
-	$(MAKE) --no-print-directory seq-flow > $@ 2>&1 || { echo "make seq-flow failed" >> $@; exit 1; }
 
 ci: test signoff
 
