@@ -16,9 +16,11 @@ REFERENCE = model.Resonator(rm=100e3, lm=1.59, cm=15.9e-15)
 F_SWEEP = (0.1e6, 0.2e6, 0.3e6, 0.5e6, 0.7e6, 1.0e6, 1.3e6, 1.6e6, 2.0e6)
 Q_SWEEP = (50, 70, 100, 150, 200, 300, 400, 500, 600)
 RM_SWEEP = (50e3, 75e3, 100e3, 150e3, 200e3, 300e3, 400e3, 500e3)
+# the sequencer's wake wait, WAKE_CLOCKS at 50 MHz
+WAKE_TIME = 30e-6
 
 
-def run_case(label, res, params, nsel=None):
+def run_case(label, res, params, nsel=None, **start):
     """Every seed of one resonator at the datasheet's pins; prints one line a seed."""
     try:
         pins = model.choose_pins(res)
@@ -29,7 +31,7 @@ def run_case(label, res, params, nsel=None):
     results = []
     for seed in SEEDS:
         try:
-            result = model.measure(res, pins, params, seed=seed)
+            result = model.measure(res, pins, params, seed=seed, **start)
         except reduction.CountError as error:
             print(f"case {label} f0 {res.f0:.6g} q {res.q:.4g} rm {res.rm:.4g} seed {seed} "
                   f"div {pins.div} n {pins.n} code {pins.code} ERR {error}")
@@ -77,13 +79,22 @@ def main():
         rm_cases += run_case("rm", model.Resonator.from_fq(1e6, 100, rm), params)
     figures["f_error_rm"] = worst(rm_cases, "f_error_ppm")
 
+    # START straight after DONE at the 75 kOhm pins, with the quiet count and, to compare,
+    # with a prime that follows the wake alone
+    after_done = model.Resonator.from_fq(1e6, 100, 75e3)
+    figures["q_error_after_done"] = worst(run_case("after_done", after_done, params, after_done=True),
+                                          "q_error_pct")
+    figures["q_error_no_quiet"] = worst(run_case("no_quiet", after_done, params, after_done=True,
+                                                 quiet=WAKE_TIME), "q_error_pct")
+
     # f from 0.1 to 2 MHz, Q 100, 100 kOhm, for the datasheet
     for f in F_SWEEP:
         run_case("f", model.Resonator.from_fq(f, 100, 100e3), params)
 
     # figures, each the largest absolute error over its cases
     names = {"f_error_ref": "f_error_ref_ppm", "q_error_ref": "q_error_ref_pct",
-             "q_error_high_q": "q_error_high_q_pct", "f_error_rm": "f_error_rm_ppm"}
+             "q_error_high_q": "q_error_high_q_pct", "f_error_rm": "f_error_rm_ppm",
+             "q_error_after_done": "q_error_after_done_pct", "q_error_no_quiet": "q_error_no_quiet_pct"}
     for key, name in names.items():
         value = figures[key]
         if value is None:

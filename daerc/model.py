@@ -172,20 +172,35 @@ def propagator(res, r_loop, duration, drive):
     return step, rest - step @ rest
 
 
-def excite(res, pins):
-    """State at the release: excitation of 16 * 2^EXC_LEN drive periods from rest, then the
-    hold until PHI1D falls (5 DIV + 2) / 4 clocks after PHI1."""
+def excite(res, pins, start=None):
+    """State at the release: excitation of 16 * 2^EXC_LEN drive periods from `start` (rest by
+    default), then the hold until PHI1D falls (5 DIV + 2) / 4 clocks after PHI1."""
     high = (pins.div // 2) / F_CLK
     low = (pins.div - pins.div // 2) / F_CLK
     r_loop = res.rm + R_EXCITE
     step_high, shift_high = propagator(res, r_loop, high, DRIVE_HIGH)
     step_low, shift_low = propagator(res, r_loop, low, 0.0)
-    state = np.zeros(2)
+    state = np.zeros(2) if start is None else np.asarray(start, float)
     for _ in range(pins.drive_periods(pins.exc_len)):
         state = step_low @ (step_high @ state + shift_high) + shift_low
     hold = ((5 * pins.div + 2) // 4) / F_CLK
     step_hold, shift_hold = propagator(res, r_loop, hold, 0.0)
     return step_hold @ state + shift_hold
+
+
+def state_after_done(res, pins, quiet=None):
+    """Resonator state when the next prime may start, for a START straight after DONE.
+
+    The last ring-down of a measurement (Q2, or the frequency count with QEN low) was excited
+    from a quiet resonator. DONE comes without a settle, and the sequencer holds the next
+    excitation until 16 * 2^SETTLE_LEN drive periods after that release (or `quiet` seconds),
+    with the analog off: RES_P held at VSSA and VG clamped, so the resonator rings down
+    through R_m alone.
+    """
+    if quiet is None:
+        quiet = pins.drive_periods(pins.settle_len) * pins.div / F_CLK
+    step, shift = propagator(res, res.rm, quiet, 0.0)
+    return step @ excite(res, pins) + shift
 
 
 # Ring-down: the motional branch closed by the virtual ground
@@ -246,10 +261,11 @@ class RingDown:
         return self.drift + (self.s * self.v * np.exp(self.s * np.asarray(t))).real
 
 
-def ring_down(res, pins, blocks):
-    """Integrated ring-down current at VOUT, from the state at the release."""
+def ring_down(res, pins, blocks, start=None):
+    """Integrated ring-down current at VOUT, from the state at the release of an excitation
+    that began at `start` (rest by default)."""
     code = pins.code
-    q0, i0 = excite(res, pins)
+    q0, i0 = excite(res, pins, start)
     s = ring_root(res, blocks, code)
     w = s.imag
 
@@ -329,15 +345,16 @@ def stored_level(ring, pins, blocks):
     return ring.value(t_az), t_az
 
 
-def threshold_after_release(ring, pins, blocks, step):
-    """Comparator threshold during a count, as a function of the time since its release.
+def threshold_after_release(prime, pins, blocks, step):
+    """Comparator threshold during a count, as a function of the time since its release,
+    from the level of the prime's ring-down that auto-zero stored.
 
     step 0 is the frequency count and steps 1 and 2 the Q counts at T50 and T200, each one
     settle and one excitation later than the one before. The comparator's residual is part
     of its delay table, which is measured after the same auto-zero, so it is added to the
     threshold of the Q counts alone.
     """
-    stored, _ = stored_level(ring, pins, blocks)
+    stored, _ = stored_level(prime, pins, blocks)
     period = pins.div / F_CLK
     excitation = pins.drive_periods(pins.exc_len) * period
     settle = pins.drive_periods(pins.settle_len) * period
@@ -351,16 +368,22 @@ def peak_excursion(ring):
     return abs(ring.level) + ring.amplitude
 
 
-def measure(res, pins, blocks, seed=None):
-    """M, MF, N1, N2 as the sequencer counts them, and f and Q as the user reduces them."""
+def measure(res, pins, blocks, seed=None, after_done=False, quiet=None):
+    """M, MF, N1, N2 as the sequencer counts them, and f and Q as the user reduces them.
+
+    With after_done the measurement starts straight after the DONE of an equal one, so the
+    prime, whose settled level auto-zero stores, is excited on what is left of the last
+    ring-down. Every later ring-down starts from a quiet resonator after a settle.
+    """
     rng = None if seed is None else np.random.default_rng(seed)
     ring = ring_down(res, pins, blocks)
+    prime = ring_down(res, pins, blocks, state_after_done(res, pins, quiet)) if after_done else ring
     code = pins.code
     period = pins.div / F_CLK
 
     # frequency count
     t_stop = 2 * (pins.n + 4) * period + period
-    rising, falling = comparator_edges(ring, blocks, threshold_after_release(ring, pins, blocks, 0),
+    rising, falling = comparator_edges(ring, blocks, threshold_after_release(prime, pins, blocks, 0),
                                        t_stop, code, rng)
     m, mf = reduction.count_frequency(rising, falling, F_CLK, pins.div, pins.n, HOLDOFF_CLOCKS)
     f = reduction.frequency(m, mf, pins.n, F_CLK)
@@ -372,7 +395,7 @@ def measure(res, pins, blocks, seed=None):
         t_q = pins.drive_periods(pins.settle_len) * period
         counts = []
         for tap in (1, 2):
-            rise, _ = comparator_edges(ring, blocks, threshold_after_release(ring, pins, blocks, tap),
+            rise, _ = comparator_edges(ring, blocks, threshold_after_release(prime, pins, blocks, tap),
                                        t_q, code, rng)
             counts.append(reduction.count_rising(rise, F_CLK, pins.div))
         n1, n2 = counts

@@ -1,5 +1,7 @@
 import math
+import re
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -199,3 +201,21 @@ def test_missing_deck_fails():
     del outputs["drift"]
     with pytest.raises(model.ModelError):
         blocks.read_outputs(outputs, 1.8)
+
+
+def test_swing_bench_checks_the_rule_edge():
+    deck = (Path(__file__).resolve().parents[1] / "benches" / "ota_swing.sp").read_text()
+    allowed = float(re.search(r"^\.csparam allowed = ([0-9.]+)$", deck, re.M).group(1))
+    assert allowed == pytest.approx(model.swing())
+
+
+def test_quiet_count_keeps_q_after_done():
+    res = model.Resonator.from_fq(1e6, 100, 75e3)
+    pins = model.choose_pins(res)
+    quiet = model.measure(res, pins, model.ideal_blocks())
+    after = model.measure(res, pins, model.ideal_blocks(), after_done=True)
+    assert after.q_error_pct == pytest.approx(quiet.q_error_pct, abs=0.5)
+
+    # a prime 30 us after the last release starts on 5% of that ring-down
+    rushed = model.measure(res, pins, model.ideal_blocks(), after_done=True, quiet=30e-6)
+    assert abs(rushed.q_error_pct) > 8
