@@ -9,7 +9,7 @@ Lm rm_l lm_c {lm}
 Cm lm_c res_n {cm}
 Cp res_p res_n 3.2p
 
-Vstart start_src 0 PWL(0 0 12u 0 12.002u {vdd} 12.2u {vdd} 12.202u 0)
+Vstart start_src 0 PWL(0 0 2u 0 2.002u {vdd} 2.2u {vdd} 2.202u 0)
 Rstart start_src start 1k
 Rtest test 0 1k
 
@@ -20,11 +20,13 @@ save comp vout vmid res_n phi1d done err busy vdda#branch
 + mf15 mf14 mf13 mf12 mf11 mf10 mf9 mf8 mf7 mf6 mf5 mf4 mf3 mf2 mf1 mf0
 + n1_9 n1_8 n1_7 n1_6 n1_5 n1_4 n1_3 n1_2 n1_1 n1_0
 + n2_9 n2_8 n2_7 n2_6 n2_5 n2_4 n2_3 n2_2 n2_1 n2_0
-tran 10n 610u
+* The run ends at DONE; 600 us is only a bound.
+stop when v(done) > 0.9
+tran 10n 600u
 
 let ok = 1
 let half = 0.9
-let tend = 609u
+let tend = time[length(time) - 1]
 
 * end of the measurement
 let t_done = -1
@@ -59,8 +61,11 @@ if ok > 0
   let vmid_rel = -1
   meas tran vmid_rel FIND v(vmid) AT=t_rel
   let i_avg = 0
-  meas tran i_avg AVG vdda#branch FROM=12u TO=t_done
-  if vout_pp < 0 or vout_rel < 0 or vmid_rel < 0 or i_avg = 0
+  meas tran i_avg AVG vdda#branch FROM=2u TO=t_done
+  let t_count = t_rel + 2u
+  let i_int = 0
+  meas tran i_int AVG vdda#branch FROM=t_count TO=t_done
+  if vout_pp < 0 or vout_rel < 0 or vmid_rel < 0 or i_avg = 0 or i_int = 0
     let ok = 0
   end
 end
@@ -69,11 +74,13 @@ if ok > 0 and err_v < half and m_sum > 0 and mf_sum > 0
   let f_meas = 50e6 * 2 * 64 / (m_sum + mf_sum)
   let f_error = (f_meas / f_s - 1) * 1e6
   let supply = -i_avg * 1e6
+  let integrating = -i_int * 1e6
   let amp_mv = vout_pp / 2 * 1000
   let level_mv = (vout_rel - vmid_rel) * 1000
   let done_us = t_done * 1e6
   echo "f_error_ppm = $&f_error"
   echo "supply_ua = $&supply"
+  echo "integrating_ua = $&integrating"
   echo "m_count = $&m_sum"
   echo "mf_count = $&mf_sum"
   echo "release_amplitude_mv = $&amp_mv"
