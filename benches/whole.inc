@@ -17,7 +17,7 @@ Vclk clk_src 0 PULSE(0 {vdd} 5n 1n 1n 9n 20n)
 Rclk clk_src clk 50
 Cclk clk 0 5f
 
-* reset and bias enable
+* reset and chip enable, EN also into the sequencer
 Vrst rst_src 0 PWL(0 0 100n 0 102n {vdd})
 Rrst rst_src rst_n 1k
 Ven en_src 0 PWL(0 0 50n 0 52n {vdd})
@@ -70,22 +70,22 @@ Vcint0 cint0_src 0 {vdd * pinbit(cint, 0)}
 Rcint0 cint0_src cint0 1k
 
 * sequencer inputs
-Aseq_in [clk rst_n start tmode qen nsel
+Aseq_in [clk rst_n en start tmode qen nsel
 + div8 div7 div6 div5 div4 div3 div2 div1 div0
 + exc2 exc1 exc0 settle2 settle1 settle0
 + sck comp]
-+ [d_clk d_rst_n d_start d_tmode d_qen d_nsel
++ [d_clk d_rst_n d_en d_start d_tmode d_qen d_nsel
 + d_div8 d_div7 d_div6 d_div5 d_div4 d_div3 d_div2 d_div1 d_div0
 + d_exc2 d_exc1 d_exc0 d_settle2 d_settle1 d_settle0
 + d_sck d_comp] seq_in
 .model seq_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 
 * One input vector and one output vector, in the port order of the module.
-Aseq [d_clk d_rst_n d_start d_tmode d_qen d_nsel
+Aseq [d_clk d_rst_n d_en d_start d_tmode d_qen d_nsel
 + d_div8 d_div7 d_div6 d_div5 d_div4 d_div3 d_div2 d_div1 d_div0
 + d_exc2 d_exc1 d_exc0 d_settle2 d_settle1 d_settle0
 + d_sck d_comp]
-+ [d_phi1 d_phi1d d_phi2 d_phiaz d_phiaz2 d_tap1 d_tap0 d_drv
++ [d_phi1 d_phi1d d_phi2 d_phiaz d_phiaz2 d_tap1 d_tap0 d_drv d_aon d_hold
 + d_busy d_ready d_done d_err d_qv
 + d_m15 d_m14 d_m13 d_m12 d_m11 d_m10 d_m9 d_m8 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0
 + d_mf15 d_mf14 d_mf13 d_mf12 d_mf11 d_mf10 d_mf9 d_mf8 d_mf7 d_mf6 d_mf5 d_mf4 d_mf3 d_mf2 d_mf1 d_mf0
@@ -95,14 +95,14 @@ Aseq [d_clk d_rst_n d_start d_tmode d_qen d_nsel
 .model seq_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/daerc_sequencer.vvp"]
 
 * outputs back to analog
-Aseq_out [d_phi1 d_phi1d d_phi2 d_phiaz d_phiaz2 d_tap1 d_tap0 d_drv
+Aseq_out [d_phi1 d_phi1d d_phi2 d_phiaz d_phiaz2 d_tap1 d_tap0 d_drv d_aon d_hold
 + d_busy d_ready d_done d_err d_qv
 + d_m15 d_m14 d_m13 d_m12 d_m11 d_m10 d_m9 d_m8 d_m7 d_m6 d_m5 d_m4 d_m3 d_m2 d_m1 d_m0
 + d_mf15 d_mf14 d_mf13 d_mf12 d_mf11 d_mf10 d_mf9 d_mf8 d_mf7 d_mf6 d_mf5 d_mf4 d_mf3 d_mf2 d_mf1 d_mf0
 + d_n1_9 d_n1_8 d_n1_7 d_n1_6 d_n1_5 d_n1_4 d_n1_3 d_n1_2 d_n1_1 d_n1_0
 + d_n2_9 d_n2_8 d_n2_7 d_n2_6 d_n2_5 d_n2_4 d_n2_3 d_n2_2 d_n2_1 d_n2_0
 + d_sdo]
-+ [phi1_drv phi1d_drv phi2_drv phiaz_drv phiaz2_drv tap1_drv tap0_drv drv
++ [phi1_drv phi1d_drv phi2_drv phiaz_drv phiaz2_drv tap1_drv tap0_drv drv aon_drv hold_drv
 + busy ready done err qv
 + m15 m14 m13 m12 m11 m10 m9 m8 m7 m6 m5 m4 m3 m2 m1 m0
 + mf15 mf14 mf13 mf12 mf11 mf10 mf9 mf8 mf7 mf6 mf5 mf4 mf3 mf2 mf1 mf0
@@ -120,6 +120,8 @@ Rphiaz phiaz_drv phiaz 200
 Rphiaz2 phiaz2_drv phiaz2 200
 Rtap0 tap0_drv tap0 200
 Rtap1 tap1_drv tap1 200
+Raon aon_drv aon 200
+Rhold hold_drv hold 200
 Cw_phi1 phi1 0 10f
 Cw_phi1d phi1d 0 10f
 Cw_phi2 phi2 0 10f
@@ -127,6 +129,8 @@ Cw_phiaz phiaz 0 10f
 Cw_phiaz2 phiaz2 0 10f
 Cw_tap0 tap0 0 10f
 Cw_tap1 tap1 0 10f
+Cw_aon aon 0 10f
+Cw_hold hold 0 10f
 
 * board drive, 0 to 100 mV at DRV through 1 kOhm
 Aexc_src [d_drv] [exc_src] exc_dac

@@ -1,15 +1,18 @@
 `timescale 1ns/1ps
 
-// DAERC sequencer. It drives the resonator through DRV, runs the prime, auto-zero,
-// frequency and optional Q ring-downs on START, and counts the synchronised
-// comparator edges into M, MF, N1 and N2 under the edge rules that keep chatter,
-// an absent resonator or noise from passing as a frequency. In test mode it
-// releases the integrator onto the TEST tone, raises READY after auto-zero, counts
-// from a second START that says the tone is on, and shifts the results out on SDO.
+// DAERC sequencer. A START taken while EN is high powers the analog core through AON and,
+// once the core has woken and the resonator is quiet, runs the prime, auto-zero, frequency
+// and optional Q ring-downs, counting the synchronised comparator edges into M, MF, N1 and
+// N2 under edge rules that keep chatter, an absent resonator or noise from passing as a
+// frequency. DONE rises and AON falls as soon as the last count ends, and a quiet count of
+// the settle length from the last release holds back the next excitation. In test mode it
+// releases the integrator onto the TEST tone, raises READY after auto-zero and counts from
+// a second START that says the tone is on.
 
 module daerc_sequencer (
   input  logic        CLK,
   input  logic        RST_N,
+  input  logic        EN,
   input  logic        START,
   input  logic        TMODE,
   input  logic        QEN,
@@ -26,6 +29,8 @@ module daerc_sequencer (
   output logic        PHIAZ2,
   output logic [1:0]  TAP,
   output logic        DRV,
+  output logic        AON,
+  output logic        HOLD,
   output logic        BUSY,
   output logic        READY,
   output logic        DONE,
@@ -47,9 +52,13 @@ module daerc_sequencer (
   localparam int COUNT_HOLDOFF    = 101;
   localparam int TEST_Q_PERIODS   = 32;
   localparam int TEST_TAP_GUARD   = 2;
+  // Clocks from AON to the prime's excitation or the test precharge. 1500 (30 us) holds
+  // 1.5 times the 20 us wake budget until the wake bench gives the worst simulated time.
+  localparam int WAKE_CLOCKS      = 1500;
+  localparam int WAKE_BITS        = $clog2(WAKE_CLOCKS + 1);
 
   typedef enum logic [3:0] {
-    S_IDLE, S_EXC_WAIT, S_EXCITE, S_RELEASE, S_RING, S_RECOVER, S_AZ,
+    S_IDLE, S_WAKE, S_EXC_WAIT, S_EXCITE, S_RELEASE, S_RING, S_RECOVER, S_AZ,
     S_T_PRECHARGE, S_T_WAIT, S_T_AZ, S_T_READY, S_T_FREQ, S_T_GUARD, S_T_Q, S_FINISH
   } state_t;
 
@@ -79,17 +88,20 @@ module daerc_sequencer (
   // Input synchronisers
 
   logic [2:0] comp_sync, start_sync, sck_sync;
-  logic       comp_rise, comp_fall, start_rise, sck_rise;
+  logic [1:0] en_sync;
+  logic       comp_rise, comp_fall, start_rise, sck_rise, en_on;
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       comp_sync  <= '0;
       start_sync <= '0;
       sck_sync   <= '0;
+      en_sync    <= '0;
     end else begin
       comp_sync  <= {comp_sync[1:0], COMP};
       start_sync <= {start_sync[1:0], START};
       sck_sync   <= {sck_sync[1:0], SCK};
+      en_sync    <= {en_sync[0], EN};
     end
   end
 
@@ -97,6 +109,7 @@ module daerc_sequencer (
   assign comp_fall  = ~comp_sync[1] &  comp_sync[2];
   assign start_rise =  start_sync[1] & ~start_sync[2];
   assign sck_rise   =  sck_sync[1] & ~sck_sync[2];
+  assign en_on      =  en_sync[1];
 
   // Drive divider
 
@@ -135,15 +148,15 @@ module daerc_sequencer (
 
   // Hold and integrate phases
 
-  logic hold;
+  logic clamp;
   logic release_now;
 
-  // PHI1D falls exactly one clock after hold drops, and PHI2 never overlaps it.
+  // PHI1D falls exactly one clock after clamp drops, and PHI2 never overlaps it.
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       PHI1D <= 1'b1;
       PHI2  <= 1'b0;
-    end else if (hold) begin
+    end else if (clamp) begin
       PHI2 <= 1'b0;
       if (!PHI2) PHI1D <= 1'b1;
     end else begin
@@ -152,7 +165,18 @@ module daerc_sequencer (
     end
   end
 
-  assign release_now = PHI1D & ~hold;
+  assign release_now = PHI1D & ~clamp;
+
+  // Abort on EN or DIV
+
+  logic abort;
+  logic quiet_restart;
+
+  assign abort = BUSY && state != S_FINISH && (!en_on || !div_ok);
+
+  // An abort that stops the drive before its release restarts the quiet count there.
+  // After a release the resonator has rung freely since, so the count runs on.
+  assign quiet_restart = abort && (state == S_EXCITE || state == S_RELEASE);
 
   // Window timer in drive periods
 
@@ -161,7 +185,7 @@ module daerc_sequencer (
   logic [8:0]  ring_tick;
   logic [11:0] ring_periods;
 
-  assign win_start = release_now | test_f_go | test_q_go;
+  assign win_start = release_now | test_f_go | test_q_go | quiet_restart;
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
@@ -175,6 +199,40 @@ module daerc_sequencer (
       if (ring_periods != '1) ring_periods <= ring_periods + 12'd1;
     end else begin
       ring_tick <= ring_tick + 9'd1;
+    end
+  end
+
+  // Wake and quiet count
+
+  logic                 start_take;
+  logic [WAKE_BITS-1:0] wake_left;
+  logic                 quiet, quiet_over;
+  logic [2:0]           quiet_len;
+
+  assign start_take = state == S_IDLE && start_rise && div_ok && en_on;
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N)
+      wake_left <= '0;
+    else if (start_take)
+      wake_left <= WAKE_BITS'(WAKE_CLOCKS);
+    else if (wake_left != '0)
+      wake_left <= wake_left - 1'b1;
+  end
+
+  // The quiet count shares the window timer, which nothing else restarts until the next
+  // prime. Its length is latched, because a START during the count latches new settings.
+  assign quiet_over = ring_periods >= (12'd16 << quiet_len);
+
+  always_ff @(posedge CLK or negedge RST_N) begin
+    if (!RST_N) begin
+      quiet     <= 1'b0;
+      quiet_len <= '0;
+    end else if (release_now || quiet_restart) begin
+      quiet     <= 1'b1;
+      quiet_len <= settle_len_run;
+    end else if (quiet_over) begin
+      quiet <= 1'b0;
     end
   end
 
@@ -344,18 +402,22 @@ module daerc_sequencer (
   logic [10:0] timer;
   logic [11:0] exc_periods;
   logic        meas_err;
+  logic        last_step;
 
   assign finishing = (state == S_FINISH);
+  assign last_step = (step == STEP_FREQ && !qen_run) || step == STEP_Q2;
 
   always_ff @(posedge CLK or negedge RST_N) begin
     if (!RST_N) begin
       state          <= S_IDLE;
       step           <= STEP_PRIME;
-      hold           <= 1'b1;
+      clamp          <= 1'b1;
       PHI1           <= 1'b0;
       PHIAZ          <= 1'b0;
       PHIAZ2         <= 1'b0;
       TAP            <= 2'd0;
+      AON            <= 1'b0;
+      HOLD           <= 1'b0;
       BUSY           <= 1'b0;
       READY          <= 1'b0;
       DONE           <= 1'b0;
@@ -385,14 +447,16 @@ module daerc_sequencer (
       if (f_on && mf_on && f_take_fall && mf_periods + 7'd1 == n_target)
         MF <= (mf_clocks == '1) ? mf_clocks : mf_clocks + 16'd1;
 
-      if (BUSY && !div_ok) begin
+      // PHI1 drops with the abort, on the clock that restarts the quiet count.
+      if (abort) begin
+        PHI1     <= 1'b0;
         meas_err <= 1'b1;
         state    <= S_FINISH;
       end else begin
         case (state)
           S_IDLE: begin
-            hold <= 1'b1;
-            if (start_rise && div_ok) begin
+            clamp <= 1'b1;
+            if (start_take) begin
               tmode_run      <= TMODE;
               qen_run        <= QEN;
               n_target       <= (NSEL && !TMODE) ? 7'd64 : 7'd16;
@@ -409,9 +473,19 @@ module daerc_sequencer (
               meas_err       <= 1'b0;
               TAP            <= 2'd0;
               step           <= STEP_PRIME;
-              timer          <= '0;
-              if (TMODE) state <= S_T_PRECHARGE;
-              else       state <= S_EXC_WAIT;
+              AON            <= 1'b1;
+              state          <= S_WAKE;
+            end
+          end
+
+          // The test precharge waits for the quiet count too, because the resonator
+          // stays on VG in test mode.
+          S_WAKE: begin
+            if (wake_left == '0 && !quiet) begin
+              HOLD  <= 1'b1;
+              timer <= '0;
+              if (tmode_run) state <= S_T_PRECHARGE;
+              else           state <= S_EXC_WAIT;
             end
           end
 
@@ -434,29 +508,30 @@ module daerc_sequencer (
             end
           end
 
-          // hold drops one clock early because PHI1D follows it by a clock
+          // clamp drops one clock early because PHI1D follows it by a clock
           S_RELEASE: begin
             if ({1'b0, timer} + 12'd2 == release_clocks) begin
-              hold  <= 1'b0;
+              clamp <= 1'b0;
               state <= S_RING;
             end
           end
 
           // The settle runs from the release, but a count that is still running keeps
-          // the resonator released until it ends.
+          // the resonator released until it ends. The last count has no settle after it,
+          // since the quiet count holds the next prime back instead.
           S_RING: begin
             if (!PHI1D && (f_err || q_err)) begin
               meas_err <= 1'b1;
               state    <= S_FINISH;
-            end else if (!PHI1D && ring_periods >= settle_periods_target &&
-                         !f_on && !q_on) begin
+            end else if (!PHI1D && !f_on && !q_on &&
+                         (last_step || ring_periods >= settle_periods_target)) begin
               if (step == STEP_PRIME) begin
                 PHIAZ  <= 1'b1;
                 PHIAZ2 <= 1'b1;
                 timer  <= '0;
                 state  <= S_AZ;
               end else begin
-                hold  <= 1'b1;
+                clamp <= 1'b1;
                 state <= S_RECOVER;
               end
             end
@@ -494,7 +569,7 @@ module daerc_sequencer (
             if (timer == 11'(AZ_CLOCKS - 1)) PHIAZ <= 1'b0;
             if (timer == 11'(AZ_CLOCKS + AZ2_LAG - 1)) begin
               PHIAZ2 <= 1'b0;
-              hold   <= 1'b1;
+              clamp  <= 1'b1;
               step   <= STEP_FREQ;
               state  <= S_EXC_WAIT;
             end
@@ -502,7 +577,7 @@ module daerc_sequencer (
 
           S_T_PRECHARGE: begin
             if (timer == 11'(PRECHARGE_CLOCKS - 1)) begin
-              hold  <= 1'b0;
+              clamp <= 1'b0;
               timer <= '0;
               state <= S_T_WAIT;
             end
@@ -570,11 +645,13 @@ module daerc_sequencer (
           end
 
           S_FINISH: begin
-            hold   <= 1'b1;
+            clamp  <= 1'b1;
             PHI1   <= 1'b0;
             PHIAZ  <= 1'b0;
             PHIAZ2 <= 1'b0;
             TAP    <= 2'd0;
+            AON    <= 1'b0;
+            HOLD   <= 1'b0;
             BUSY   <= 1'b0;
             READY  <= 1'b0;
             DONE   <= 1'b1;

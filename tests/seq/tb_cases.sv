@@ -10,11 +10,11 @@ module tb_cases;
 
   // DUT
 
-  logic        CLK = 1'b0, RST_N = 1'b0, START = 1'b0, TMODE = 1'b0, QEN = 1'b0, NSEL = 1'b0;
+  logic        CLK = 1'b0, RST_N = 1'b0, EN = 1'b1, START = 1'b0, TMODE = 1'b0, QEN = 1'b0, NSEL = 1'b0;
   logic [8:0]  DIV = 9'd50;
   logic [2:0]  EXC_LEN = 3'd0, SETTLE_LEN = 3'd0;
   logic        SCK = 1'b0, COMP = 1'b0;
-  logic        PHI1, PHI1D, PHI2, PHIAZ, PHIAZ2, DRV, BUSY, READY, DONE, ERR, QV, SDO;
+  logic        PHI1, PHI1D, PHI2, PHIAZ, PHIAZ2, DRV, AON, HOLD, BUSY, READY, DONE, ERR, QV, SDO;
   logic [1:0]  TAP;
   logic [15:0] M, MF;
   logic [9:0]  N1, N2;
@@ -205,6 +205,8 @@ module tb_cases;
     return text;
   endfunction
 
+  int quiet_clocks = 0;
+
   task automatic run_case();
     bit    finished;
     int    limit, releases;
@@ -217,8 +219,10 @@ module tb_cases;
     release_index = 0;
     clocks(4 * pin_div);
 
-    // every release at its longest, plus the test mode's tone
-    limit = 4 * ((16 << pin_exc_len) + (16 << pin_settle_len) + 2 * (64 + 4) + 4) * pin_div + 200000;
+    // every release at its longest, plus the wake, the last case's quiet count and the test
+    // mode's tone
+    limit = 4 * ((16 << pin_exc_len) + (16 << pin_settle_len) + 2 * (64 + 4) + 4) * pin_div +
+            dut.WAKE_CLOCKS + quiet_clocks + 200000;
     replaying = 1'b1;
     #7.1 START = 1'b1;
     #200.0 START = 1'b0;
@@ -229,6 +233,7 @@ module tb_cases;
     end
     replaying = 1'b0;
     releases = release_index;
+    quiet_clocks = (16 << pin_settle_len) * pin_div;
 
     // M and MF must equal the reduction's exactly. The synchroniser delays both ends of a
     // count by the same two clocks, and the generator keeps every COMP edge 0.5 ns off

@@ -4,11 +4,11 @@
 
 module tb_reset;
 
-  logic        CLK = 1'b0, RST_N = 1'b1, START = 1'b0, TMODE = 1'b0, QEN = 1'b1, NSEL = 1'b0;
+  logic        CLK = 1'b0, RST_N = 1'b1, EN = 1'b1, START = 1'b0, TMODE = 1'b0, QEN = 1'b1, NSEL = 1'b0;
   logic [8:0]  DIV = 9'd50;
   logic [2:0]  EXC_LEN = 3'd0, SETTLE_LEN = 3'd0;
   logic        SCK = 1'b0, COMP = 1'b0;
-  logic        PHI1, PHI1D, PHI2, PHIAZ, PHIAZ2, DRV, BUSY, READY, DONE, ERR, QV, SDO;
+  logic        PHI1, PHI1D, PHI2, PHIAZ, PHIAZ2, DRV, AON, HOLD, BUSY, READY, DONE, ERR, QV, SDO;
   logic [1:0]  TAP;
   logic [15:0] M, MF;
   logic [9:0]  N1, N2;
@@ -26,15 +26,15 @@ module tb_reset;
     end
   end
 
-  logic [65:0] outputs, unknown_seen;
+  logic [67:0] outputs, unknown_seen;
   bit          sampling = 1'b0;
 
-  assign outputs = {PHI1, PHI1D, PHI2, PHIAZ, PHIAZ2, TAP, DRV, BUSY, READY, DONE, ERR, QV,
-                    M, MF, N1, N2, SDO};
+  assign outputs = {PHI1, PHI1D, PHI2, PHIAZ, PHIAZ2, TAP, DRV, AON, HOLD, BUSY, READY, DONE,
+                    ERR, QV, M, MF, N1, N2, SDO};
 
   always @(negedge CLK)
     if (sampling)
-      for (int i = 0; i < 66; i++)
+      for (int i = 0; i < 68; i++)
         if ($isunknown(outputs[i])) unknown_seen[i] = 1'b1;
 
   task automatic pulse_start();
@@ -72,6 +72,15 @@ module tb_reset;
     repeat (3) @(posedge CLK);
     #4.0 RST_N = 1'b1;
     repeat (3000) @(posedge CLK);
+
+    // EN dropped in the middle of a measurement, then a START straight after its DONE
+    pulse_start();
+    repeat (4000) @(posedge CLK);
+    #4.0 EN = 1'b0;
+    for (int i = 0; i < 100 && !DONE; i++) @(posedge CLK);
+    #4.0 EN = 1'b1;
+    pulse_start();
+    repeat (6000) @(posedge CLK);
 
     $display("reset bench end");
     $display("unknown_outputs = %0d", $countones(unknown_seen));

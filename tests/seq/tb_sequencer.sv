@@ -13,11 +13,11 @@ module tb_sequencer;
 
   // DUT
 
-  logic        CLK = 1'b0, RST_N = 1'b0, START = 1'b0, TMODE = 1'b0, QEN = 1'b0, NSEL = 1'b0;
+  logic        CLK = 1'b0, RST_N = 1'b0, EN = 1'b1, START = 1'b0, TMODE = 1'b0, QEN = 1'b0, NSEL = 1'b0;
   logic [8:0]  DIV = 9'd50;
   logic [2:0]  EXC_LEN = 3'd0, SETTLE_LEN = 3'd0;
   logic        SCK = 1'b0, COMP = 1'b0;
-  logic        PHI1, PHI1D, PHI2, PHIAZ, PHIAZ2, DRV, BUSY, READY, DONE, ERR, QV, SDO;
+  logic        PHI1, PHI1D, PHI2, PHIAZ, PHIAZ2, DRV, AON, HOLD, BUSY, READY, DONE, ERR, QV, SDO;
   logic [1:0]  TAP;
   logic [15:0] M, MF;
   logic [9:0]  N1, N2;
@@ -59,6 +59,7 @@ module tb_sequencer;
   int  release_count = 0;
   real release_time [8];
   int  rises_after [8];
+  real last_rise [8];
   real freq_rise [1024];
   real freq_fall [1024];
   int  freq_rises = 0, freq_falls = 0;
@@ -84,6 +85,7 @@ module tb_sequencer;
     for (int i = 0; i < cycles && !PHI1D; i++) begin
       COMP = 1'b1;
       rises_after[index]++;
+      last_rise[index] = $realtime;
       if (index == 2) begin
         freq_rise[freq_rises] = $realtime;
         freq_rises++;
@@ -214,6 +216,18 @@ module tb_sequencer;
   int  t_drv_rise = -1, t_drv_fall = 0;
   int  release_clocks, exc_clocks, settle_clocks;
 
+  // power, wake and quiet count
+  int  wake_clocks;
+  logic p_aon = 0, p_hold = 0;
+  int  t_aon_rise = 0, t_aon_fall = 0, t_hold_rise = 0, t_hold_fall = 0, t_done_rise = 0;
+  int  t_first_phi1 = -1, t_phi1d_rise = 0;
+  real done_ns = 0.0;
+  int  t_quiet_from = 0, quiet_need = 0;
+  int  meas_releases = 0;
+  bit  meas_qen = 1'b0, last_release;
+
+  initial wake_clocks = dut.WAKE_CLOCKS;
+
   always @(negedge CLK) begin
     cycle++;
     release_clocks = (5 * DIV + 2) / 4;
@@ -225,19 +239,63 @@ module tb_sequencer;
       if (PHI1) check(PHI1D, "PHI1 high without PHI1D");
       if (PHI2 && !p_phi2) check(!p_phi1d && pp_phi1d, "PHI2 did not rise one clock after PHI1D fell");
       if (PHI1D && !p_phi1d) check(!p_phi2 && pp_phi2, "PHI1D did not rise one clock after PHI2 fell");
-      if (PHI1 != p_phi1) check(DRV && !p_drv, "PHI1 edge off a DRV rising edge");
-      if (PHI1 && !p_phi1) t_phi1_rise = cycle;
+      // an EN abort drops PHI1 at once, off the drive's edges
+      if (PHI1 != p_phi1 && EN) check(DRV && !p_drv, "PHI1 edge off a DRV rising edge");
+      if (PHI1 && !p_phi1) begin
+        t_phi1_rise = cycle;
+        if (t_first_phi1 < 0) t_first_phi1 = cycle;
+        check(cycle - t_aon_rise >= wake_clocks, "excitation before the wake ended");
+        check(cycle - t_quiet_from >= quiet_need,
+              $sformatf("excitation %0d clocks after the drive stopped or the last release, quiet count %0d",
+                        cycle - t_quiet_from, quiet_need));
+      end
       if (!PHI1 && p_phi1) begin
         t_phi1_fall = cycle;
-        check(cycle - t_phi1_rise == exc_clocks, "excitation length");
+        t_quiet_from = cycle;
+        quiet_need = settle_clocks;
+        if (EN) check(cycle - t_phi1_rise == exc_clocks, "excitation length");
       end
       if (TMODE) check(!PHI1, "PHI1 high in test mode");
       if (!PHI1D && p_phi1d) begin
         t_phi1d_fall = cycle;
+        t_quiet_from = cycle;
+        quiet_need = settle_clocks;
+        meas_releases++;
         if (!TMODE) check(cycle - t_phi1_fall == release_clocks, "release delay after PHI1");
+        else check(HOLD && cycle - t_aon_rise >= wake_clocks + 100, "test precharge before the wake ended");
       end
-      if (PHI1D && !p_phi1d && !TMODE && !ERR)
-        check(cycle - t_phi1d_fall >= settle_clocks, "settle shorter than its setting");
+      // the last count of a measurement has no settle after it
+      last_release = (meas_releases == 2 && !meas_qen) || meas_releases == 4;
+      if (PHI1D && !p_phi1d) begin
+        t_phi1d_rise = cycle;
+        if (!TMODE && !ERR && EN && !last_release)
+          check(cycle - t_phi1d_fall >= settle_clocks, "settle shorter than its setting");
+      end
+      check(AON == BUSY, "AON differs from BUSY");
+      if (HOLD) check(AON, "HOLD high with AON low");
+      if (PHI1 || PHIAZ || READY) check(HOLD, "PHI1, PHIAZ or READY high without HOLD");
+      if (AON && !p_aon) begin
+        t_aon_rise = cycle;
+        t_first_phi1 = -1;
+        meas_releases = 0;
+        meas_qen = QEN;
+      end
+      if (!AON && p_aon) begin
+        t_aon_fall = cycle;
+        check(DONE && !p_done, "AON fell off DONE's rising edge");
+      end
+      if (HOLD && !p_hold) begin
+        t_hold_rise = cycle;
+        check(cycle - t_aon_rise >= wake_clocks, "HOLD rose before the wake ended");
+      end
+      if (!HOLD && p_hold) begin
+        t_hold_fall = cycle;
+        check(DONE && !p_done, "HOLD fell off DONE's rising edge");
+      end
+      if (DONE && !p_done) begin
+        t_done_rise = cycle;
+        done_ns = $realtime - CLK_NS / 2.0;
+      end
       if (PHIAZ && !p_phiaz) begin
         t_az_rise = cycle;
         check(PHIAZ2 && !p_phiaz2, "PHIAZ2 did not rise with PHIAZ");
@@ -265,6 +323,7 @@ module tb_sequencer;
     pp_phi2 = p_phi2;   p_phi2 = PHI2;
     p_phi1 = PHI1; p_phiaz = PHIAZ; p_phiaz2 = PHIAZ2; p_drv = DRV;
     p_busy = BUSY; p_done = DONE; p_ready = READY;
+    p_aon = AON; p_hold = HOLD;
   end
 
   // Case helpers
@@ -292,8 +351,11 @@ module tb_sequencer;
   endtask
 
   // START is asynchronous, so it is raised between clock edges.
+  int start_cycle = 0;
+
   task automatic start_and_wait(input int limit_clocks, output bit finished);
     #7.1 START = 1'b1;
+    start_cycle = cycle;
     #200.0 START = 1'b0;
     finished = 1'b0;
     for (int i = 0; i < limit_clocks && !finished; i++) begin
@@ -304,13 +366,21 @@ module tb_sequencer;
 
   task automatic measure(input string name, input int div, input bit nsel, input bit qen,
                          input bit expect_err, input int exp_n1, input int exp_n2);
+    begin_case(name);
+    measure_checks(div, nsel, qen, expect_err, exp_n1, exp_n2, 4 * div);
+    end_case();
+  endtask
+
+  task automatic measure_checks(input int div, input bit nsel, input bit qen, input bit expect_err,
+                                input int exp_n1, input int exp_n2, input int idle_clocks);
     bit  finished;
     int  n;
     real m_ref, mf_ref;
-    begin_case(name);
     DIV = div; NSEL = nsel; QEN = qen; TMODE = 1'b0;
-    t_drv_rise = -1;
-    clocks(4 * div);
+    if (idle_clocks > 0) begin
+      t_drv_rise = -1;
+      clocks(idle_clocks);
+    end
     start_and_wait(200000, finished);
     check(finished, "DONE never rose");
     check(ERR == expect_err, $sformatf("ERR %0d", ERR));
@@ -327,7 +397,49 @@ module tb_sequencer;
       end
       check(QV == (qen && exp_n2 >= 2), $sformatf("QV %0d", QV));
     end
-    end_case();
+  endtask
+
+  // Clocks from each count's last edge to DONE. The frequency count ends on the later of
+  // M's and MF's last edges, the Q count two drive periods after its last rising edge.
+  function automatic real f_end_lag(input int n);
+    real edge_time [2048];
+    real last_edge;
+    int  edges, start, first_rise, first_fall;
+    for (int i = 0; i < freq_rises; i++) begin
+      edge_time[2 * i] = freq_rise[i];
+      if (i < freq_falls) edge_time[2 * i + 1] = freq_fall[i];
+    end
+    edges = freq_rises + freq_falls;
+    start = -1;
+    for (int k = 2; k < edges; k++)
+      if (start < 0 && edge_time[k] >= release_time[2] + 100 * CLK_NS) start = k;
+    first_rise = (start % 2 == 0) ? start : start + 1;
+    first_fall = (start % 2 == 1) ? start : start + 1;
+    if (start < 0 || first_rise + 2 * n >= edges || first_fall + 2 * n >= edges) return -1000.0;
+    last_edge = edge_time[first_rise + 2 * n];
+    if (edge_time[first_fall + 2 * n] > last_edge) last_edge = edge_time[first_fall + 2 * n];
+    return (done_ns - last_edge) / CLK_NS;
+  endfunction
+
+  function automatic real q_end_lag(input int index);
+    return (done_ns - last_rise[index]) / CLK_NS - 2 * DIV;
+  endfunction
+
+  // Waits for DONE after an abort, by clock count
+  task automatic wait_done(input int limit_clocks, output bit finished);
+    finished = 1'b0;
+    for (int i = 0; i < limit_clocks && !finished; i++) begin
+      @(posedge CLK);
+      if (DONE && !BUSY) finished = 1'b1;
+    end
+  endtask
+
+  // Bookkeeping of the stand-in between two measurements of one case
+  task automatic next_measurement();
+    release_count = 0;
+    freq_rises = 0;
+    freq_falls = 0;
+    for (int i = 0; i < 8; i++) rises_after[i] = 0;
   endtask
 
   // Serial read-out, one bit per SCK rising edge, sampled before each edge
@@ -474,6 +586,161 @@ module tb_sequencer;
 
     // a good measurement right after the failures
     measure("recover_after_err", 50, 0, 1, 0, 40, 10);
+
+    // Power, wake, HOLD and the end of a measurement
+
+    period_ns = 1000.0 / 1.000974; high_ns = period_ns / 2.0;
+    cycles_tap = '{80, 40, 10};
+
+    begin_case("aon_wake_hold");
+    measure_checks(50, 0, 0, 0, 0, 0, 2000);
+    check(t_aon_rise - start_cycle >= 1 && t_aon_rise - start_cycle <= 4,
+          $sformatf("AON rose %0d clocks after START", t_aon_rise - start_cycle));
+    check(t_first_phi1 - t_aon_rise >= wake_clocks && t_first_phi1 - t_aon_rise <= wake_clocks + DIV + 3,
+          $sformatf("prime's PHI1 %0d clocks after AON, wake %0d", t_first_phi1 - t_aon_rise, wake_clocks));
+    check(t_hold_rise - t_aon_rise >= wake_clocks && t_hold_rise - t_aon_rise <= wake_clocks + 2,
+          $sformatf("HOLD rose %0d clocks after AON", t_hold_rise - t_aon_rise));
+    check(t_first_phi1 > t_hold_rise && t_first_phi1 - t_hold_rise <= DIV + 1,
+          $sformatf("prime's PHI1 %0d clocks after HOLD", t_first_phi1 - t_hold_rise));
+    check(t_aon_fall == t_done_rise && t_hold_fall == t_done_rise, "AON or HOLD did not fall with DONE");
+    check(!AON && !HOLD, "AON or HOLD high after DONE");
+    end_case();
+
+    // a settle of 64 periods would outlast the count of 16 by far
+    begin_case("done_at_freq_end");
+    SETTLE_LEN = 3'd2;
+    measure_checks(50, 0, 0, 0, 0, 0, 4 * 50);
+    SETTLE_LEN = 3'd0;
+    begin
+      real lag;
+      lag = f_end_lag(16);
+      check(lag > 0.0 && lag <= 10.0, $sformatf("DONE %.1f clocks after the count's last edge", lag));
+      check(t_done_rise - t_phi1d_rise <= 3, "DONE more than 3 clocks after PHI1D returned");
+    end
+    end_case();
+
+    begin_case("done_at_n2_end");
+    measure_checks(50, 0, 1, 0, 40, 10, 4 * 50);
+    begin
+      real lag;
+      lag = q_end_lag(4);
+      check(lag > 0.0 && lag <= 10.0, $sformatf("DONE %.1f clocks after two silent periods", lag));
+    end
+    end_case();
+
+    // START straight after DONE: the next prime waits for 64 drive periods from the last
+    // release, which outlasts the wake here
+    begin_case("start_after_done");
+    EXC_LEN = 3'd2; SETTLE_LEN = 3'd2;
+    measure_checks(50, 0, 1, 0, 40, 10, 4 * 50);
+    begin
+      int last_release_at, quiet_end;
+      last_release_at = t_phi1d_fall;
+      quiet_end = last_release_at + (16 << 2) * 50;
+      next_measurement();
+      measure_checks(50, 0, 1, 0, 40, 10, 0);
+      check(t_aon_rise - start_cycle <= 4, "AON late at a START in the quiet count");
+      check(t_aon_rise + wake_clocks < quiet_end, "the case does not hold the excitation past the wake");
+      check(t_hold_rise >= quiet_end, $sformatf("HOLD %0d clocks before the quiet count ended",
+                                                quiet_end - t_hold_rise));
+      check(t_first_phi1 >= quiet_end && t_first_phi1 <= quiet_end + DIV + 3,
+            $sformatf("prime's PHI1 %0d clocks after the last release, quiet count %0d clocks",
+                      t_first_phi1 - last_release_at, quiet_end - last_release_at));
+    end
+    EXC_LEN = 3'd0; SETTLE_LEN = 3'd0;
+    end_case();
+
+    // EN dropped in the frequency step's excitation: the quiet count runs from the abort
+    begin_case("en_drop_in_excitation");
+    EXC_LEN = 3'd2; SETTLE_LEN = 3'd2;
+    DIV = 9'd50; NSEL = 1'b0; QEN = 1'b1; TMODE = 1'b0;
+    clocks(4 * 50);
+    #7.1 START = 1'b1;
+    #200.0 START = 1'b0;
+    begin
+      int  abort_at, prime_release, quiet_end, en_fall;
+      bit  finished;
+      repeat (2) @(posedge PHI1);
+      prime_release = t_phi1d_fall;
+      clocks(10 * 50);
+      #4.0 EN = 1'b0;
+      en_fall = cycle;
+      wait_done(100, finished);
+      check(finished, "DONE never rose after EN fell");
+      check(t_done_rise - en_fall <= 6, $sformatf("DONE %0d clocks after EN fell", t_done_rise - en_fall));
+      clocks(2);
+      check(ERR && !QV && !AON && !HOLD && !PHI1, "ERR low, or QV, AON, HOLD or PHI1 high after the abort");
+      abort_at = t_phi1_fall;
+      quiet_end = abort_at + (16 << 2) * 50;
+      check(abort_at >= en_fall, "PHI1 fell before EN");
+      check(prime_release + (16 << 2) * 50 < abort_at, "the prime's quiet count had not ended at the abort");
+      #4.0 EN = 1'b1;
+      clocks(3);
+      next_measurement();
+      measure_checks(50, 0, 1, 0, 40, 10, 0);
+      check(t_first_phi1 >= quiet_end && t_first_phi1 <= quiet_end + DIV + 3,
+            $sformatf("prime's PHI1 %0d clocks after the abort, quiet count %0d clocks",
+                      t_first_phi1 - abort_at, quiet_end - abort_at));
+    end
+    EXC_LEN = 3'd0; SETTLE_LEN = 3'd0;
+    end_case();
+
+    // EN dropped in the N1 count: the quiet count runs from that step's release
+    begin_case("en_drop_in_count");
+    SETTLE_LEN = 3'd2;
+    DIV = 9'd50; NSEL = 1'b0; QEN = 1'b1; TMODE = 1'b0;
+    clocks(4 * 50);
+    #7.1 START = 1'b1;
+    #200.0 START = 1'b0;
+    begin
+      int  q1_release, quiet_end, en_fall;
+      bit  finished;
+      repeat (3) @(negedge PHI1D);
+      clocks(5 * 50);
+      q1_release = t_phi1d_fall;
+      #4.0 EN = 1'b0;
+      en_fall = cycle;
+      wait_done(100, finished);
+      check(finished, "DONE never rose after EN fell");
+      check(t_done_rise - en_fall <= 6, $sformatf("DONE %0d clocks after EN fell", t_done_rise - en_fall));
+      clocks(2);
+      check(ERR && !QV && !AON && !HOLD, "ERR low, or QV, AON or HOLD high after the abort");
+      quiet_end = q1_release + (16 << 2) * 50;
+      #4.0 EN = 1'b1;
+      clocks(3);
+      next_measurement();
+      measure_checks(50, 0, 1, 0, 40, 10, 0);
+      check(t_first_phi1 >= quiet_end && t_first_phi1 <= quiet_end + DIV + 3,
+            $sformatf("prime's PHI1 %0d clocks after the N1 release, quiet count %0d clocks",
+                      t_first_phi1 - q1_release, quiet_end - q1_release));
+    end
+    SETTLE_LEN = 3'd0;
+    end_case();
+
+    // START while EN is low, and a START whose edge comes before EN rises, are ignored
+    begin_case("start_while_en_low");
+    clocks(2000);
+    EN = 1'b0;
+    clocks(10);
+    begin
+      logic done_before, err_before;
+      done_before = DONE;
+      err_before = ERR;
+      for (int attempt = 0; attempt < 2; attempt++) begin
+        #7.1 START = 1'b1;
+        if (attempt == 1) #100.0 EN = 1'b1;
+        #200.0 START = 1'b0;
+        for (int k = 0; k < 3000; k++) begin
+          @(negedge CLK);
+          if (BUSY || AON || HOLD || PHI1 || !PHI1D || DONE != done_before || ERR != err_before) begin
+            check(1'b0, $sformatf("START %0d started something", attempt));
+            k = 3000;
+          end
+        end
+      end
+    end
+    measure_checks(50, 0, 1, 0, 40, 10, 4 * 50);
+    end_case();
 
     $display("bench end");
     $display("failures = %0d", failures);

@@ -9,3 +9,11 @@ The bench also showed that the no-edge and time-out limits (4 and 2(N + 4) drive
 ## Flow failed under make ci
 
 The first clean-clone CI run with the flow beside the sign-off runs (commit de77a57) ended with "make seq-flow failed": the stock ORFS Makefile stopped at once on "No rule to make target .../2_1_floorplan.sdc" and "... 5_1_grt.sdc", files that its floorplan and global-route steps write on the side. `make seq-flow` alone had passed. `make ci` runs the flow from `make -k -j 6`, whose flags reach the flow's own make through MAKEFLAGS; `make -k -j 6 build/runs/seq_flow.log` shows the same two lines. `flow/run.sh` now starts the stock Makefile with MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES unset, and the same command then routes the sequencer and prints route_violations = 0, setup_slack_ns = 6.141 and hold_slack_ns = 0.196 in 4 min 53 s.
+
+## Abort held the sequencer in S_FINISH
+
+The abort for an out-of-range DIV was the first branch of the main sequence, ahead of every state, S_FINISH included. While DIV stayed out of range, the sequencer re-entered S_FINISH on every clock without running it, so DONE rose only once DIV came back. With EN added to that branch, DONE would have stayed low for as long as EN was low. We found it while adding the EN abort. The abort now applies only outside S_FINISH. With that guard taken out again, the cases `en_drop_in_excitation` and `en_drop_in_count` miss with "DONE never rose after EN fell".
+
+## Directed case blind to a trailing settle
+
+Our first `done_at_freq_end` counted N = 64 at SETTLE_LEN 0. That count lasts longer than the 16-period settle, so a sequencer with the trailing settle put back still passed it (only `done_at_n2_end` missed). The case now counts N = 16 at SETTLE_LEN 2, and the same sequencer misses it with DONE 2269 clocks after the count's last edge.
