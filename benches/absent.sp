@@ -5,20 +5,27 @@ DAERC with the resonator absent, RES_P and RES_N open, whole circuit
 * No resonator and no C_p. The frequency count must end with ERR high, whether the
 * comparator stays quiet (no-edge time-out) or noise and loop ringing toggle it (edge rules).
 
-Vstart start_src 0 PWL(0 0 12u 0 12.002u {vdd} 12.2u {vdd} 12.202u 0)
+Vstart start_src 0 PWL(0 0 2u 0 2.002u {vdd} 2.2u {vdd} 2.202u 0)
 Rstart start_src start 1k
 Rtest test 0 1k
 
 .control
 set num_threads=1
 save comp vout vmid phi1d done err busy
-tran 10n 140u
+* The run ends 200 ns after DONE, so that ERR has settled; 160 us is a bound.
+stop when v(done) > 0.9
+tran 10n 160u
+let t_after = time[length(time) - 1] + 200n
+delete all
+stop when time > $&t_after
+resume
 
 let half = 0.9
+let tend = time[length(time) - 1]
 let t_done = -1
 meas tran t_done WHEN v(done)=half RISE=1
 let err_v = -1
-meas tran err_v FIND v(err) AT=139u
+meas tran err_v FIND v(err) AT=tend
 if t_done > 0 and err_v >= 0
   let err_flag = 0
   if err_v > half

@@ -9,12 +9,13 @@ Lm rm_l lm_c {lm}
 Cm lm_c res_n {cm}
 Cp res_p res_n 3.2p
 
-Vstart start_src 0 PWL(0 0 12u 0 12.002u {vdd} 12.2u {vdd} 12.202u 0)
+Vstart start_src 0 PWL(0 0 2u 0 2.002u {vdd} 2.2u {vdd} 2.202u 0)
 Rstart start_src start 1k
 Rtest test 0 1k
 
-* prime, frequency and two Q steps, each an excitation, a hold and a settle, and 20 us over
-.csparam tstop = {12u + 4*(16*pow(2, exc_len) + 16*pow(2, settle_len) + 2)*div*20n + 20u}
+* wake, then prime, frequency and two Q steps, each an excitation, a hold and a settle, and
+* 20 us over; the run stops at DONE
+.csparam tstop = {2u + 30u + 4*(16*pow(2, exc_len) + 16*pow(2, settle_len) + 2)*div*20n + 20u}
 
 .control
 set num_threads=1
@@ -23,11 +24,17 @@ save done err qv
 + mf15 mf14 mf13 mf12 mf11 mf10 mf9 mf8 mf7 mf6 mf5 mf4 mf3 mf2 mf1 mf0
 + n1_9 n1_8 n1_7 n1_6 n1_5 n1_4 n1_3 n1_2 n1_1 n1_0
 + n2_9 n2_8 n2_7 n2_6 n2_5 n2_4 n2_3 n2_2 n2_1 n2_0
+* The run ends 200 ns after DONE, so that ERR and the counts have settled.
+stop when v(done) > 0.9
 tran 10n $&tstop
+let t_after = time[length(time) - 1] + 200n
+delete all
+stop when time > $&t_after
+resume
 
 let ok = 1
 let half = 0.9
-let t_read = tstop - 10n
+let t_read = time[length(time) - 1]
 let t_done = -1
 meas tran t_done WHEN v(done)=half RISE=1
 let err_v = -1

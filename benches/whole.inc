@@ -2,8 +2,10 @@
 * A deck gives the resonator, START, TEST and the pin settings as parameters
 * (tmode qen nsel div exc_len settle_len cint), before it includes this file.
 
-* supplies, VDDA alone feeds the analog blocks
-VDDA vdda 0 {vdd}
+* supplies; VDDA alone feeds the analog blocks, from the board through 1 Ohm with its decoupling
+VDDA vdda_src 0 {vdd}
+Rvdda vdda_src vdda 1
+Cvdda vdda 0 100n
 VSSA vssa 0 0
 
 * bench bias, 10 uA sunk from the on-chip PMOS diode by an NMOS mirror with its own reference,
@@ -141,7 +143,7 @@ Rexc exc_src exc 1k
 * analog core
 .include cells/daerc_integrator.spice
 .include cells/daerc_core.spice
-XCORE vdda vssa ibias en vssa exc res_p res_n test phi1 phi1d phi2 phiaz phiaz2
+XCORE vdda vssa ibias aon hold exc res_p res_n test phi1 phi1d phi2 phiaz phiaz2
 + tap0 tap1 tmode cint0 cint1 cint2 comp vout vmid daerc_core
 
 * sequencer COMP pin and its wire
