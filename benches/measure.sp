@@ -15,7 +15,7 @@ Rtest test 0 1k
 
 * wake, then prime, frequency and two Q steps, each an excitation, a hold and a settle, and
 * 20 us over; the run stops at DONE
-.csparam tstop = {2u + 30u + 4*(16*pow(2, exc_len) + 16*pow(2, settle_len) + 2)*div*20n + 20u}
+.csparam tstop = {2u + 20u + 4*(16*pow(2, exc_len) + 16*pow(2, settle_len) + 2)*div*20n + 20u}
 
 .control
 set num_threads=1

@@ -17,7 +17,7 @@ F_SWEEP = (0.1e6, 0.2e6, 0.3e6, 0.5e6, 0.7e6, 1.0e6, 1.3e6, 1.6e6, 2.0e6)
 Q_SWEEP = (50, 70, 100, 150, 200, 300, 400, 500, 600)
 RM_SWEEP = (50e3, 75e3, 100e3, 150e3, 200e3, 300e3, 400e3, 500e3)
 # the sequencer's wake wait, WAKE_CLOCKS at 50 MHz
-WAKE_TIME = 30e-6
+WAKE_TIME = 20e-6
 
 
 def run_case(label, res, params, nsel=None, **start):

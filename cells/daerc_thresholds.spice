@@ -1,52 +1,211 @@
-* DAERC threshold string and tap mux
+* DAERC threshold string, held VMID and tap mux
 
 .subckt daerc_thresholds VDDA VSSA IB AON HOLD TAP0 TAP1 VMID VTH
 
-* bias input
+* local logic
+* 0.42/0.15 n, 0.84/0.15 p: each drives one or two small gates
+XAI_N AONB AON VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAI_P AONB AON VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XHI_N HOLDB HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHI_P HOLDB HOLD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* string power switch
+* 4/0.5 p, about 2 kOhm: 0.7 mV at the top of the string, 0.1% of T50. At L 0.15 the off
+* switch leaked 150 nA at ff_hot.
+XSWS STOP AONB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* threshold string, equal units so T200 - VMID is exactly 4 units and T50 - VMID one
+* 0.69/309 high_po units of 147 kOhm: 36 units draw 0.34 uA at 1.8 V.
+* Each unit keeps the 213 um2 of the former 5.73/37.25 unit, which held the tap ratio to 0.2%.
+* The units are this long because VMID is held while the string follows VDDA. A step dV pushes
+* dV/R_upper into VMID, and the 2.9 MOhm upper part against the buffer's 25 kOhm output moves
+* VMID by about 1% of dV.
+* VMID sits 16 units up, at 0.44 VDDA like the sample divider, so T50 - VMID is (VDDA - VMID)/20,
+* about VDDA/36.
+XR1 N1 VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR2 N2 N1 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR3 N3 N2 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR4 N4 N3 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR5 N5 N4 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR6 N6 N5 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR7 N7 N6 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR8 N8 N7 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR9 N9 N8 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR10 N10 N9 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR11 N11 N10 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR12 N12 N11 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR13 N13 N12 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR14 N14 N13 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR15 N15 N14 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR16 VMID N15 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR17 T50 VMID VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR18 N18 T50 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR19 N19 N18 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR20 T200 N19 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR21 N21 T200 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR22 N22 N21 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR23 N23 N22 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR24 N24 N23 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR25 N25 N24 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR26 N26 N25 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR27 N27 N26 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR28 N28 N27 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR29 N29 N28 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR30 N30 N29 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR31 N31 N30 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR32 N32 N31 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR33 N33 N32 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR34 N34 N33 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR35 N35 N34 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+XR36 STOP N35 VSSA sky130_fd_pr__res_high_po w=0.69 l=309 mult=1
+
+* tap filters
+* 1 pF MIM on each tap keeps their noise near kT/C (64 uV), since the T200 source is 460 kOhm
+XCT50 T50 VSSA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCT200 T200 VSSA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* sample divider, 0.44 VDDA through its own power switch
+* VMID sits below mid-rail because the OTA's pfet output stage needs more headroom than its nfet
+* sink: at 1.62 V and ss_cold it keeps 40 dB at 1 MHz over VMID +- 0.56 V only from about
+* 0.43 to 0.45 VDDA (bench ota_swing).
+* 0.35/448 and 0.35/352 high_po, 800 kOhm in all: 2.3 uA, 197 kOhm into C_H
+* 8/0.5 p, about 1 kOhm, lowers DMID by 0.7 mV
+XSWD DTOP AONB VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRD1 DTOP DMID VSSA sky130_fd_pr__res_high_po w=0.35 l=448 mult=1
+XRD2 DMID VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=352 mult=1
+
+* hold switch and C_H
+* The live tap DMID is the middle node of the T-switch: a separate outer switch would only
+* connect DMID to itself. While held, the switch has the tap's drift across it and its gate at
+* VSSA, and its isolated p-well sits on DMID, so its junction on HN sees only HN - DMID.
+* That junction still leaks about 9 pS at ff_hot, so HN relaxes towards DMID by the hold step
+* times 120 ms x 9 pS / C_H. The hold step is therefore kept near zero by the gate drive below.
+* 0.42/0.15 lvt n, about 20 kOhm at ss_cold, small beside the 200 kOhm source
+XSH HN HGATE DMID DMID sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* isolated p-well about 3 x 3 um
+XDSH DMID VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=9e-12 perim=12e-6
+* 2 fF/um2 x (44.6 + 0.15)^2 um2 = 4.0 pF, top plate on HN: tau 0.8 us from the divider
+XCH HN VSSA sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+
+* hold switch gate, a delay and then a ramp
+* At ss_cold the switch has only about 0.15 V of overdrive, so a ramp that starts at HOLD opens it
+* within a microsecond, while the boost's offset step is still coupling into HN. HDLY first
+* discharges 0.9 pF with 0.26 uA, which keeps the switch fully on for about 3.5 us. HGATE then
+* falls at 0.16 V/us, so the switch opens through a slow edge, its channel charge returns
+* through the divider, and only the overlap charge below threshold stays on C_H
+* (35 to 70 uV over the corners). The switch is off about 8 us after HOLD at ff_hot.
+XHDP HDLY HOLD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHDN HDLY HOLD HDS VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/8 n from the IB diode, (0.42/8)/(1/2) x 2.5 uA = 0.26 uA
+XHDI HDS IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 10/12 lvt n MOS capacitor, about 0.9 pF above threshold
+XCHD VSSA HDLY VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 0.42/1 inverter, long to limit its current while HDLY passes slowly through mid-rail
+XHDIN HRUN HDLY VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHDIP HRUN HDLY VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+XHGP HGATE HOLD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XHGN HGATE HRUN HGS VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.26 uA as above
+XHGI HGS IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 10/20 lvt n MOS capacitor, about 1.6 pF above threshold
+XCHG VSSA HGATE VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* VMID buffer, NMOS-input follower
+* IB diode 1/2 n at 2.5 uA, two 1/2 copies make a 5 uA tail
 XMIB IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT1 TAIL IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT2 TAIL IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* divider, equal units so T200 - T0 is exactly 4 units and T50 - T0 one
-* 5.73/37.25 high_po units of 2.5 kOhm: 36 units give 90 kOhm, 20 uA at 1.8 V
-* The units are 33 times the area of a 1/6.5 unit. At 1/6.5 the tap ratio spread 3.93 to 4.05
-* over 20 mismatch samples (sigma 0.85%); the Q formula needs ln 4 within 0.5%.
-XR1 N1 VSSA VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR2 N2 N1 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR3 N3 N2 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR4 N4 N3 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR5 N5 N4 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR6 N6 N5 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR7 N7 N6 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR8 N8 N7 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR9 N9 N8 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR10 N10 N9 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR11 N11 N10 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR12 N12 N11 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR13 N13 N12 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR14 N14 N13 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR15 N15 N14 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR16 N16 N15 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR17 N17 N16 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR18 VMID N17 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR19 T50 VMID VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR20 N20 T50 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR21 N21 N20 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR22 T200 N21 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR23 N23 T200 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR24 N24 N23 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR25 N25 N24 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR26 N26 N25 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR27 N27 N26 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR28 N28 N27 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR29 N29 N28 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR30 N30 N29 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR31 N31 N30 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR32 N32 N31 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR33 N33 N32 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR34 N34 N33 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR35 N35 N34 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
-XR36 VDDA N35 VSSA sky130_fd_pr__res_high_po w=5.73 l=37.25 mult=1
+* wake boost, four more copies while HOLD is low
+* At 5 uA the follower slews 47 pF at 0.1 V/us and settles with a 1 us time constant, which put
+* VMID 14 us from AON. 15 uA brings that to 8 to 10.5 us. The offset step of about 2 mV when the
+* boost ends settles in a few microseconds, long before auto-zero.
+XMT3 TBOOST IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT4 TBOOST IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT5 TBOOST IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT6 TBOOST IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2/0.15 n, about 1 kOhm, 10 mV at 10 uA
+XMTS TAIL HOLDB TBOOST VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire loads along the string
+* 4/2 lvt pair in moderate inversion, gm about 40 uS each at 2.5 uA, so 1/gm about 25 kOhm
+* Its gate capacitance is kept small because the tail node jumps when the boost ends, and
+* about Cgs/C_H of that jump stays on C_H.
+XMP1 BD HN TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 VMID VMID TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8/8 lvt p mirror: a VDDA step changes the drain voltage of XML2 and XMP1 and reaches VMID
+* as 1/(gm ro), so both are long
+XML1 BD BD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XML2 VMID BD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* VMID decoupling, all on VSSA
+* 64 x 10/10 lvt n at 0.74 pF each with 0.81 V on the gate: 47 pF, 3.3 kOhm at 1 MHz
+XCN VSSA VMID VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=64 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* tap decode
+* 0.42/0.15 n, 0.84/0.15 p inverters, 1.68/0.15 series p in the NORs, all drive a TG gate pair
+* Every 0.15 um p in this cell is hvt: a standard one leaks about 50 nA/um at ff_hot while AON is low.
+XI0N TAP0B TAP0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI0P TAP0B TAP0 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI1N TAP1B TAP1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI1P TAP1B TAP1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI2N SEL2 TAP1B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI2P SEL2 TAP1B VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* SEL0 = !TAP1 & !TAP0
+XN0A SEL0 TAP1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN0B SEL0 TAP0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP0A S0M TAP1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XP0B SEL0 TAP0 S0M VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* SEL1 = !TAP1 & TAP0
+XN1A SEL1 TAP1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN1B SEL1 TAP0B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP1A S1M TAP1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XP1B SEL1 TAP0B S1M VDDA sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+
+* complements
+XS0N SEL0B SEL0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS0P SEL0B SEL0 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XS1N SEL1B SEL1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XS1P SEL1B SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* tap mux
+* lvt TGs because the taps sit at 0.81 to 1.0 V, where standard devices barely turn on at ss_cold
+* 1/0.15 n, 1/0.35 p: under 10 kOhm, small beside the 140 to 460 kOhm taps
+XT0N VTH SEL0 VMID VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT0P VTH SEL0B VMID VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1N VTH SEL1 T50 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1P VTH SEL1B T50 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2N VTH SEL2 T200 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT2P VTH TAP1B T200 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* wire loads
+Cw_vmid VMID VSSA 20f
+Cw_t50 T50 VSSA 3f
+Cw_t200 T200 VSSA 3f
+Cw_vth VTH VSSA 10f
+Cw_stop STOP VSSA 2f
+Cw_dtop DTOP VSSA 2f
+Cw_dmid DMID VSSA 5f
+Cw_hn HN VSSA 5f
+Cw_tail TAIL VSSA 3f
+Cw_tboost TBOOST VSSA 1f
+Cw_bd BD VSSA 3f
+Cw_aonb AONB VSSA 1f
+Cw_holdb HOLDB VSSA 1f
+Cw_hgate HGATE VSSA 2f
+Cw_hgs HGS VSSA 1f
+Cw_hdly HDLY VSSA 2f
+Cw_hds HDS VSSA 1f
+Cw_hrun HRUN VSSA 1f
+Cw_sel0 SEL0 VSSA 1f
+Cw_sel1 SEL1 VSSA 1f
+Cw_sel2 SEL2 VSSA 1f
+Cw_sel0b SEL0B VSSA 1f
+Cw_sel1b SEL1B VSSA 1f
+Cw_tap0b TAP0B VSSA 1f
+Cw_tap1b TAP1B VSSA 1f
 Cw_n1 N1 VSSA 0.5f
 Cw_n2 N2 VSSA 0.5f
 Cw_n3 N3 VSSA 0.5f
@@ -62,10 +221,10 @@ Cw_n12 N12 VSSA 0.5f
 Cw_n13 N13 VSSA 0.5f
 Cw_n14 N14 VSSA 0.5f
 Cw_n15 N15 VSSA 0.5f
-Cw_n16 N16 VSSA 0.5f
-Cw_n17 N17 VSSA 0.5f
-Cw_n20 N20 VSSA 0.5f
+Cw_n18 N18 VSSA 0.5f
+Cw_n19 N19 VSSA 0.5f
 Cw_n21 N21 VSSA 0.5f
+Cw_n22 N22 VSSA 0.5f
 Cw_n23 N23 VSSA 0.5f
 Cw_n24 N24 VSSA 0.5f
 Cw_n25 N25 VSSA 0.5f
@@ -79,60 +238,5 @@ Cw_n32 N32 VSSA 0.5f
 Cw_n33 N33 VSSA 0.5f
 Cw_n34 N34 VSSA 0.5f
 Cw_n35 N35 VSSA 0.5f
-
-* VMID decoupling
-* 32 x 10/10 lvt n and p: 2 x 32 x 0.83 pF = 53 pF, 40 pF still left in moderate inversion at ss_cold
-XCN VSSA VMID VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XCP VDDA VMID VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=10 l=10 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* tap decode
-* 0.42/0.15 n, 0.84/0.15 p inverters, 1.68/0.15 series p in the NORs, all drive a TG gate pair
-XI0N TAP0B TAP0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XI0P TAP0B TAP0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XI1N TAP1B TAP1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XI1P TAP1B TAP1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XI2N SEL2 TAP1B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XI2P SEL2 TAP1B VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* SEL0 = !TAP1 & !TAP0
-XN0A SEL0 TAP1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN0B SEL0 TAP0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP0A S0M TAP1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XP0B SEL0 TAP0 S0M VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-
-* SEL1 = !TAP1 & TAP0
-XN1A SEL1 TAP1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XN1B SEL1 TAP0B VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XP1A S1M TAP1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XP1B SEL1 TAP0B S1M VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-
-* complements
-XS0N SEL0B SEL0 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS0P SEL0B SEL0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XS1N SEL1B SEL1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS1P SEL1B SEL1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* tap mux
-* lvt TGs because the taps sit at 0.81 to 1.0 V, where standard devices barely turn on at ss_cold
-* 1/0.15 n, 1/0.35 p: under 10 kOhm, small beside the 22 kOhm source
-XT0N VTH SEL0 VMID VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT0P VTH SEL0B VMID VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT1N VTH SEL1 T50 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT1P VTH SEL1B T50 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2N VTH SEL2 T200 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XT2P VTH TAP1B T200 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire loads
-Cw_vmid VMID VSSA 20f
-Cw_t50 T50 VSSA 3f
-Cw_t200 T200 VSSA 3f
-Cw_vth VTH VSSA 10f
-Cw_sel0 SEL0 VSSA 1f
-Cw_sel1 SEL1 VSSA 1f
-Cw_sel2 SEL2 VSSA 1f
-Cw_sel0b SEL0B VSSA 1f
-Cw_sel1b SEL1B VSSA 1f
-Cw_tap0b TAP0B VSSA 1f
-Cw_tap1b TAP1B VSSA 1f
 
 .ends daerc_thresholds

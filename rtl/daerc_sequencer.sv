@@ -52,9 +52,9 @@ module daerc_sequencer (
   localparam int COUNT_HOLDOFF    = 101;
   localparam int TEST_Q_PERIODS   = 32;
   localparam int TEST_TAP_GUARD   = 2;
-  // Clocks from AON to the prime's excitation or the test precharge. 1500 (30 us) holds
-  // 1.5 times the 20 us wake budget until the wake bench gives the worst simulated time.
-  localparam int WAKE_CLOCKS      = 1500;
+  // Clocks from AON to the prime's excitation or the test precharge: 20 us, 1.7 times the
+  // worst wake of the core (11.5 us at ss_cold, set by VMID, bench wake).
+  localparam int WAKE_CLOCKS      = 1000;
   localparam int WAKE_BITS        = $clog2(WAKE_CLOCKS + 1);
 
   typedef enum logic [3:0] {

@@ -1,3 +1,37 @@
 # Threshold design failures
 
-No failure was met. The string draws 20.1 uA at tt, the tap ratio is 4.000 at every corner because the taps are whole units, and |Z| of VMID at 1 MHz is 3.38, 3.96 and 3.29 kOhm at tt, ss_cold and ff_hot. The ss_cold value sits at the 4 kOhm limit, so any cut in the MOS decoupling must be checked there first.
+In the first release no failure was met. The string drew 20.1 uA at tt, the tap ratio was 4.000 at every corner because the taps are whole units, and |Z| of VMID at 1 MHz was 3.38, 3.96 and 3.29 kOhm at tt, ss_cold and ff_hot. The ss_cold value sat at the 4 kOhm limit, so any cut in the MOS decoupling must be checked there first.
+
+## Held VMID
+
+VMID is now held during a measurement. A 400 kOhm + 400 kOhm sample divider gives VDDA/2 on DMID, the hold switch samples it onto C_H (4 pF MIM) while HOLD is low, and an NMOS-input follower (5 uA tail from IB) drives VMID from C_H into 47 pF of MOS decoupling on VSSA. The threshold string stays on while AON is high, with VMID as its midpoint, so T50 and T200 are still one and four units above VMID. AON low opens the power switches of the string and the divider, and IB stops with the bias tree, so the block draws 0.84 nA at ff_hot.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VOUT - VTH per mV of a VDDA step, code 1 (`supply_step`, extracted core) | 0.30 | 0.26 | 0.39 |
+| VOUT - VTH per mV of 1 MHz ripple, code 1 (`supply_step`) | 0.10 | 0.09 | 0.12 |
+| VMID per mV of a VDDA step (`supply_step`) | 0.018 | 0.017 | 0.020 |
+| Held VMID droop over 120 ms times C_p/C_int (`vmid_droop`) | 0.07 mV | 0.02 mV | 0.33 mV |
+| VMID within 0.1 mV after AON, block alone with IB at AON | 8.8 us | 10.5 us | 8.1 us |
+| VMID minus VDDA/2, held | -3.2 mV | -5.2 mV | -1.4 mV |
+| Supply current held, IB's 2.5 uA included | 9.9 uA | 9.0 uA | 10.8 uA |
+| VMID output impedance at DC and at 1 MHz | 24.8 k, 3.31 k | 24.2 k, 3.34 k | 26.7 k, 3.30 k |
+| VMID noise, 1 kHz to 10 MHz | 20 uV | | 21 uV |
+
+The tap ratio over 20 fixed-seed samples is 3.9967 to 4.0126 at tt, and 4.000 without mismatch at every corner. The wake boost adds 10 uA to the tail while HOLD is low.
+
+The following failures were met on the way.
+
+**The string pulled the held VMID.** The first cut kept the string's 5.73/37.25 units with 35 kOhm each (1.41/151) and drove VMID from a 5 uA follower. A VDDA step moved VMID by 4.2% of the step, 0.87 mV per mV at the comparator at code 1, because the upper half pushes dV/R_upper into VMID against the follower's 1/gm of about 25 kOhm. The units are now 0.69/309 (147 kOhm, the same area), so the upper half is 2.6 MOhm and VMID moves by 1.8%. The string draws 0.34 uA.
+
+**Wake took 14 us.** At 5 uA the follower slews the 47 pF at 0.1 V/us and then settles with a 1 us time constant. Four more tail copies switch in while HOLD is low, which brings VMID to 8 to 10.5 us from AON.
+
+**The end of the boost landed on C_H.** When HOLD cut the boost, the tail node rose by about 40 mV and a 10/4 input pair coupled Cgs/C_H of it onto the held node, a hold step of +7.8 mV. A 4/2 pair cut it to 1.5 mV, and the delayed switch below removed the rest.
+
+**The hold step relaxed through the switch junction.** The switch's p-well sits on DMID, so its junction on HN sees only HN - DMID. Near zero bias the kit's junction still conducts about 14 pS per 0.29 um2 of drain at ff_hot, and a 1.7 mV hold step relaxed by 1.2 mV within 120 ms, 25 mV at the comparator at code 1. The switch is now 0.42 um wide, C_H is 4 pF, and the switch opens slowly about 4 to 8 us after HOLD, once the boost step has returned through the divider. The hold step is 35 to 70 uV (the overlap charge below threshold), and the droop is 15 uV at ff_hot.
+
+**At ss_cold the switch opened at once.** The switch has only about 0.15 V of overdrive at ss_cold, so a gate ramp that started at HOLD opened it within 1 us and kept 242 uV of the boost step. A current-starved delay (HDLY) now holds the gate high for about 3.5 us before the ramp starts.
+
+**Standby leaked 278 nA at ff_hot.** Standard 0.15 um pfets leak about 50 nA per um of width at ff_hot with Vgs = 0, and the power switches and the tap decode had about 16 um of them. The power switches are now 0.5 um long and every 0.15 um pfet in the cell is hvt, which leaves 0.84 nA.
+
+The noise of VMID is about twice the former string's kT/C on 53 pF (20 against 9 uV), which adds about 0.4 mV at the comparator at code 1 in quadrature with the integrator's noise. The kit models no gate leakage, so the droop figure leaves out the follower's gate current on HN.
