@@ -30,7 +30,7 @@ resume
 
 let ok = 1
 let half = 0.9
-let tend = time[length(time) - 1]
+let tend = t_after
 
 * end of the measurement
 let t_done = -1

@@ -33,7 +33,7 @@ resume
 
 let ok = 1
 let half = 0.9
-let tend = time[length(time) - 1]
+let tend = t_after
 
 let t_done = -1
 meas tran t_done WHEN v(done)=half RISE=1

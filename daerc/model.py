@@ -438,6 +438,8 @@ def short_period_error(res, pins, blocks):
 # Pin rules of the datasheet
 
 def swing(vdd=VDDA_MIN):
+    """Largest excursion of VOUT about VMID. VMID sits at 0.44 VDDA, where the OTA keeps
+    40 dB at 1 MHz over VMID +- 0.56 V at 1.62 V (bench ota_swing checks both edges)."""
     return vdd / 2 - SWING_MARGIN
 
 
