@@ -10,7 +10,7 @@ vaz az_src 0 pwl(0 0 1u 0 1.001u {vdd} 3.56u {vdd} 3.561u 0)
 vaz2 az2_src 0 pwl(0 0 1u 0 1.001u {vdd} 3.64u {vdd} 3.641u 0)
 
 * 2.0 V/us: step 50 mV below the stored level at 4.5 us, ramp through it from 5 us
-ib_s2000 vdda ib_s2000 10u
+ib_s2000 vdda ib_s2000 2.5u
 rt0_s2000 tap_src tap0_s2000 1k
 rt1_s2000 tap_src tap1_s2000 1k
 ithr_s2000 vdda ibthr_s2000 2.5u
@@ -24,7 +24,7 @@ x_s2000 vdda 0 ib_s2000 vin_s2000 vth_s2000 vmid_s2000 phiaz_s2000 phiaz2_s2000 
 cc_s2000 comp_s2000 0 5f
 
 * 0.7 V/us: step 50 mV below the stored level at 4.5 us, ramp through it from 5 us
-ib_s700 vdda ib_s700 10u
+ib_s700 vdda ib_s700 2.5u
 rt0_s700 tap_src tap0_s700 1k
 rt1_s700 tap_src tap1_s700 1k
 ithr_s700 vdda ibthr_s700 2.5u
@@ -38,7 +38,7 @@ x_s700 vdda 0 ib_s700 vin_s700 vth_s700 vmid_s700 phiaz_s700 phiaz2_s700 comp_s7
 cc_s700 comp_s700 0 5f
 
 * 0.09 V/us: step 50 mV below the stored level at 4.5 us, ramp through it from 5 us
-ib_s90 vdda ib_s90 10u
+ib_s90 vdda ib_s90 2.5u
 rt0_s90 tap_src tap0_s90 1k
 rt1_s90 tap_src tap1_s90 1k
 ithr_s90 vdda ibthr_s90 2.5u
@@ -52,7 +52,7 @@ x_s90 vdda 0 ib_s90 vin_s90 vth_s90 vmid_s90 phiaz_s90 phiaz2_s90 comp_s90 daerc
 cc_s90 comp_s90 0 5f
 
 * 0.03 V/us: step 50 mV below the stored level at 4.5 us, ramp through it from 5 us
-ib_s30 vdda ib_s30 10u
+ib_s30 vdda ib_s30 2.5u
 rt0_s30 tap_src tap0_s30 1k
 rt1_s30 tap_src tap1_s30 1k
 ithr_s30 vdda ibthr_s30 2.5u

@@ -4,7 +4,7 @@ Helper precharge loop gain, Tian's method, every C_int code, and the VOUT step a
 
 * supplies and bias
 Vdd vdda 0 {vdd}
-Ib vdda ib 10u
+Ib vdda ib 2.5u
 
 * helper bias from a PMOS mirror output, as the bias tree gives it, so that the
 * branch really stops when the helper opens it outside phi1d

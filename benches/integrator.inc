@@ -3,7 +3,7 @@
 
 * supplies and bias
 Vdd vdda 0 {vdd}
-Ib vdda ib 10u
+Ib vdda ib 2.5u
 
 * helper bias from a PMOS mirror output, as the bias tree gives it, so that the
 * branch really stops when the helper opens it outside phi1d

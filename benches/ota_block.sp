@@ -3,7 +3,7 @@ OTA open-loop gain, bandwidth and supply current
 * supplies and bias
 Vdd vdda 0 {vdd}
 Vssa vssa 0 0
-Ib vdda ib 10u
+Ib vdda ib 2.5u
 Vmid vmid 0 {vdd/2}
 
 XOTA vdda vssa ib vmid inn vout xm daerc_ota
@@ -21,8 +21,8 @@ XCL vout 0 sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 .control
 set num_threads=1
 op
-* the two 10 uA bias inputs are the bias block's current
-let idd_ua = -i(vdd)*1e6 - 20
+* the bias inputs (2.5 uA for the OTA, 10 uA for the helper) are the bias block's current
+let idd_ua = -i(vdd)*1e6 - 12.5
 echo "idd_ua = $&idd_ua"
 print v(vout) v(xm) v(xota.tail) v(xota.mir)
 ac dec 40 1 3g

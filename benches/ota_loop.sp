@@ -10,7 +10,7 @@ OTA integrator loop gain, Tian's method, every C_int code in sensor and test mod
 
 * supplies and bias
 Vdd vdda 0 {vdd}
-Ib vdda ib 10u
+Ib vdda ib 2.5u
 
 * VMID as the thresholds block drives it, 22 kOhm Thevenin with 40 pF
 XRM1 vdda vmid 0 sky130_fd_pr__res_high_po_0p35 l=47

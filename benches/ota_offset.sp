@@ -5,7 +5,7 @@ OTA systematic input offset, unity-gain follower at VMID
 
 * supplies and bias
 Vdd vdda 0 {vdd}
-Ib vdda ib 10u
+Ib vdda ib 2.5u
 Vmid vmid_src 0 {vdd/2}
 Rmid vmid_src vmid 22k
 

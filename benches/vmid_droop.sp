@@ -11,7 +11,7 @@ Vdd vdda 0 {vdd}
 
 * bias branches as the bias tree gives them while awake
 Ithr vdda ib_thr 2.5u
-Icmp vdda ib_cmp 10u
+Icmp vdda ib_cmp 2.5u
 
 * awake, HOLD rises at 20 us, the integrator released and the comparator out of auto-zero
 Vhigh high 0 {vdd}

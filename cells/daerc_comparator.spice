@@ -3,11 +3,16 @@
 .subckt daerc_comparator VDDA VSSA IB VIN VTH VMID PHIAZ PHIAZ2 COMP
 
 * bias
-* 4/2 n diode: 10 uA at Vov about 0.1 V, leaves the tail 0.2 V at ss_cold
-XMB IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4/2 n tail, 1:1, 10 uA
+* diode at 2.5 uA, a stack of four 4.6/2 fingers at the Vgs of the 4/2 tail at 10 uA
+* A stack is weaker than its W/L, so a stack of four 4/2 fingers carries 2.13 uA there; 4.6 um
+* fingers give 2.48 uA. A 1/2 diode put the comparator at 23.7 uA (narrow-width effect).
+XMB1 b1 IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78
+XMB2 b2 IB b1 VSSA sky130_fd_pr__nfet_01v8 w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78
+XMB3 b3 IB b2 VSSA sky130_fd_pr__nfet_01v8 w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78
+XMB4 IB IB b3 VSSA sky130_fd_pr__nfet_01v8 w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78
+* 4/2 n tail, 4 times the diode, 10 uA
 XMT TAIL IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 1/2 n, 1:4, 2.5 uA into the p diode
+* 1/2 n, a quarter of the tail, 2.5 uA into the p diode
 XMBP PBIAS IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/1 lvt p diode, 2.5 uA
 XMPD PBIAS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

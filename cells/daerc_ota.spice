@@ -1,16 +1,26 @@
 * daerc_ota: two-stage Miller OTA of the integrator
 .subckt daerc_ota VDDA VSSA IB INP INN OUT XM
 
-* bias mirror, 10 uA per 6/2 unit
-XMB IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 10 uA at W/L 3, Vov about 0.16 V
-XMT1 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 4 units, 40 uA tail, gm3 98 uS puts the mirror pole above the crossover; each unit its own mismatch draw
-XMT2 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMT3 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMT4 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM7A OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 4 units, 40 uA, Vdsat 0.16 V under the 0.25 V swing limit, L 2 for gain
-XM7B OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM7C OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XM7D OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* bias mirror, 10 uA per 6/2 unit of two 3 um fingers (nf=2, as drawn)
+* The diode takes 2.5 uA, so it must carry half a finger's current at the units' Vgs. A stack is
+* weaker than its W/L: at that Vgs a 3 um finger carries 5 uA, a stack of three 1.48 uA and a
+* stack of four 1.09 uA, together 2.56 uA. Stacks of the same finger keep the ratio at every
+* corner; a narrower diode of short fingers put the OTA at 92.9 uA.
+XMBA1 ba1 IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of four
+XMBA2 ba2 IB ba1 VSSA sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMBA3 ba3 IB ba2 VSSA sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMBA4 IB IB ba3 VSSA sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMBB1 bb1 IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stack of three
+XMBB2 bb2 IB bb1 VSSA sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMBB3 IB IB bb2 VSSA sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMT1 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=12.58 $ 4 units, 40 uA tail, gm3 98 uS puts the mirror pole above the crossover; each unit its own mismatch draw
+XMT2 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=12.58
+XMT3 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=12.58
+XMT4 tail IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=12.58
+XM7A OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=12.58 $ 4 units, 40 uA, Vdsat 0.16 V under the 0.25 V swing limit, L 2 for gain
+XM7B OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=12.58
+XM7C OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=12.58
+XM7D OUT IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=12.58
 
 * input pair, drawn as 4 fingers of 10 um each
 XM1 XM INP tail VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ WL 80 um2, 7.7 mV.um/sqrt(80) = 0.86 mV pair sigma; 0.5 uA/um, gm/Id 17, gm1 342 uS

@@ -38,6 +38,7 @@ proc geometry {model w l nf side} {
 
 # columns, left to right: {nmos pmos}
 # a device is {name model w l nf strip_nets gate_nets tie}, where tie joins strip 0 to the ring
+# A strip named - is the inner node of a series stack (the diode XMB) and stays unrouted.
 # XM12 and XM34 hold XM1/XM2 and XM3/XM4 as fingers in the order dummy A B B A dummy. Each dummy
 # has gate, source and drain on X, so it stays off and LVS drops it.
 set columns {
@@ -55,7 +56,7 @@ set columns {
      {XM34 sky130_fd_pr__pfet_01v8_lvt 2 0.5 6 {X X VDDA P VDDA X X} {X X X X X X} 0}}
     {{XMT sky130_fd_pr__nfet_01v8 4 2 1 {VSSA TAIL} {IB} 1}
      {XMPD sky130_fd_pr__pfet_01v8_lvt 1 1 1 {VDDA PBIAS} {PBIAS} 1}}
-    {{XMB sky130_fd_pr__nfet_01v8 4 2 1 {VSSA IB} {IB} 1} {}}
+    {{XMB sky130_fd_pr__nfet_01v8 4.6 2 4 {VSSA - - - IB} {IB IB IB IB} 1} {}}
     {{XMBP sky130_fd_pr__nfet_01v8 1 2 1 {VSSA PBIAS} {IB} 1} {}}
     {{XTSN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {S G2} {SB} 0}
      {XTSP sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {S G2} {SBB} 0}}
@@ -246,6 +247,7 @@ foreach column $columns {
                 rect locali [expr {$xo - $xr + 0.05}] [expr {$yo + $yc - 0.085}] $xs [expr {$yo + $yc + 0.085}]
                 continue
             }
+            if {$net eq "-"} continue
             rect via1 [expr {$xs - 0.13}] [expr {$ye - $d * 0.23}] [expr {$xs + 0.13}] [expr {$ye + $d * 0.03}]
             set outward [expr {$j < $nf / 2.0 ? -1 : 1}]
             foreach layer {metal1 metal2} {

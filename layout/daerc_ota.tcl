@@ -71,7 +71,8 @@ proc jumper {net x stops} {
 }
 
 # Place one multi-finger device and run its strips and gates to their channels.
-# The strips go towards the middle of the cell and the gates away from it.
+# The strips go towards the middle of the cell and the gates away from it. A strip named -
+# is the inner node of a series stack and stays unrouted.
 proc transistor {cell x y polarity w l strips gates body} {
     global channel_sd channel_gate
     set nf [llength $gates]
@@ -95,6 +96,7 @@ proc transistor {cell x y polarity w l strips gates body} {
     set strip_end [expr {$y - $side * ($w / 2.0 + $shift)}]
     for {set k 0} {$k <= $nf} {incr k} {
         set net [lindex $strips $k]
+        if {$net eq "-"} continue
         set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
         rect m1 [expr {$sx - 0.115}] $strip_end [expr {$sx + 0.115}] [track $channel_sd($polarity) $net]
         land $channel_sd($polarity) $net $sx
@@ -142,7 +144,7 @@ proc pin {name channel} {
 
 # device cells
 device ota_pair sky130_fd_pr__nfet_01v8_lvt {w 10 l 2 nf 10 topc 0 botc 1}
-device ota_sink sky130_fd_pr__nfet_01v8 {w 3 l 2 nf 20 topc 0 botc 1}
+device ota_sink sky130_fd_pr__nfet_01v8 {w 3 l 2 nf 25 topc 0 botc 1}
 device ota_load sky130_fd_pr__pfet_01v8_lvt {w 2 l 2 nf 10 topc 1 botc 0}
 set second_w 3.06
 device ota_second sky130_fd_pr__pfet_01v8_lvt [list w $second_w l 0.5 nf 1 topc 1 botc 0]
@@ -187,14 +189,19 @@ transistor ota_pair $pair_x 0 n 10 2 \
 
 # Sink units of two fingers each, in the order XM7 XMT XM7 XMT XMB XMT XM7 XMT XM7, so that
 # the tail, the second stage and the diode share one centroid. Dummies at both ends.
-set sink_x [expr {$pair_x + 12.105 + 1.5 + 23.555}]
-set drains {OUT tail OUT tail IB tail OUT tail OUT}
+# The diode in the middle is a stack of four fingers and a stack of three, back to back on IB.
+set sink_half [expr {25 * 2.29 / 2.0 + 0.655}]
+set sink_x [expr {$pair_x + 12.105 + 1.5 + $sink_half}]
 set strips {VSSA VSSA}
-foreach drain $drains {
+foreach drain {OUT tail OUT tail} {
     lappend strips $drain VSSA
 }
+lappend strips - - - IB - -
+foreach drain {VSSA tail VSSA OUT VSSA tail VSSA OUT VSSA} {
+    lappend strips $drain
+}
 lappend strips VSSA
-set gates [concat VSSA [lrepeat 18 IB] VSSA]
+set gates [concat VSSA [lrepeat 23 IB] VSSA]
 transistor ota_sink $sink_x 0 n 3 2 $strips $gates VSSA
 
 # PMOS row

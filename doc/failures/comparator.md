@@ -34,3 +34,15 @@ The second is charge kicked into VMID. After auto-zero the middle nodes M and S 
 The fix belongs in the layout. No static track spans the columns of the second and third stages in the middle channel, so D2, D3, G2 and COMP need either more space between them or a VSSA track between them there. The T-switch columns should not run both nets across the channel, for example by landing M and S on short tracks next to the switch rows. The extraction does not say which shape each coupling comes from, so each change must be checked on the extracted netlist.
 
 The layout now keeps M and S off the middle channel: each has a short track by each device row, joined by one m2 bar beside its VMID switch, and A, P, G2, D2, D3, COMP, M, S and VMID never sit on neighbouring tracks where they overlap (the script stops if two tracks of one height overlap). Shield tracks between them were tried first and added more load on D2 and D3 than the coupling they removed. With this layout the comparator configuration still ends SIGNOFF PASS (residual -0.40 to -0.19 mV over 20 samples, `signoff run signoff/daerc_comparator.toml`), the ring-down bench gives 247, 258 and 230 ppm at tt, ss_cold and ff_hot (`signoff sim signoff/daerc_comparator.toml comparator_ringdown`, extracted comparator; it was 321 ppm at tt), and the auto-zero loop's phase margin at ss_cold rose from 50.4 to 62.1 degrees (`az_loop`, extracted comparator). The wire capacitance on D2 and D3 stays; it is the rest of the gap to the schematic's 123 ppm. In the whole circuit with the drawn core, the short case's period error went from 859, 878 and 915 ppm to 671, 690 and 715 ppm at tt, ss_cold and ff_hot (`signoff sim signoff/daerc.toml short`, extracted core, each corner alone). The ring-down bench is now a stretch row against the plan's 500 ppm budget for the comparator's delay drift.
+
+## Quarter-current diode copied 16% high
+With its reference cut from 10 to 2.5 uA, the comparator's diode needs a quarter of the tail's W/L. A stack of four 4/2 fingers (4/8) made the tail 11.1 uA and the PBIAS branch 2.53 uA at tt, against 9.50 and 2.16 uA before, because a stack is weaker than its W/L (see the same failure in `doc/failures/ota.md`). A single 4/8 device misses the other way. The diode is now a stack of four 4.6/2 fingers. 4.6 um is close enough to the tail's 4 um that the narrow-width shift stays small.
+
+The copied currents, from a scratch deck with the bias tree and both blocks on schematics (OTA as a follower at 0.44 VDDA, comparator held in auto-zero), before and after the change:
+
+| Copy | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA tail, uA | 38.08 to 37.18 (-2.4%) | 35.28 to 34.36 (-2.6%) | 39.23 to 38.52 (-1.8%) |
+| OTA output sink, uA | 40.27 to 39.21 (-2.6%) | 39.86 to 38.52 (-3.4%) | 40.81 to 40.01 (-2.0%) |
+| Comparator tail, uA | 9.50 to 9.57 (+0.7%) | 8.35 to 8.23 (-1.4%) | 9.82 to 10.13 (+3.1%) |
+| Comparator PBIAS branch, uA | 2.16 to 2.18 (+0.7%) | 1.88 to 1.84 (-1.9%) | 2.50 to 2.58 (+3.0%) |

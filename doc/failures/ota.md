@@ -28,3 +28,8 @@ The m4 route from Rz to the top plate of Cc passes over the OUT bottom plate and
 At ss_cold (1.62 V, -20 C) the ota_loop testbench gives only 20 deg, although the amplifier itself is faster there than at tt. The C_int group switches and the C_rep switch are transmission gates at mid-rail. At ss_cold their pfet_01v8 halves are off and the nfet_01v8 halves are barely on. The 10 to 20 kOhm in series with C_int adds lag in the feedback path. In test mode the switch cuts C_rep off above about 10 MHz, so the feedback factor rises and the crossover moves to 70 MHz.
 A trial on copies with low-Vt C_int switches, and with C_rep switched at its ground end by a 20/0.15 nfet_01v8, gave 55.4, 55.8 and 53.3 deg at tt, ss_cold and ff_hot.
 Fix: daerc_cint now has nfet_01v8_lvt 1/0.15 and pfet_01v8_lvt 4.5/0.35 halves (scaled by group), and daerc_frontend has C_rep's top plate on VG with a 20/0.15 nfet_01v8 at its ground end. The ota_loop bench (signoff sim, schematic) then gives 55.0, 56.1 and 52.4 deg at tt, ss_cold and ff_hot.
+
+## Quarter-current diode of series fingers copied 30% high
+To save bias current, the OTA's reference went from 10 to 2.5 uA, and its diode had to carry a quarter of a unit's current at the units' gate voltage. The first version was two stacks of four 3/2 fingers, 6/8 by its W/L. A stack is weaker than its W/L, because every finger above the first sits on a raised source, so the diode needed 15 mV more than a unit at 10 uA and the copies came out 30% high (tail 49.0 uA, output sink 52.2 uA at tt on the schematic, against 38.1 and 40.3 uA before). A single 6/8 device misses the other way by 22 mV.
+We also found that the schematic did not draw the units as they are drawn. A 6/2 unit is two 3 um fingers, which carry 8.8 uA at the gate voltage where one 6 um device carries 10 uA (narrow-width effect). With a 1:1 diode this did not matter, but a diode of a different shape copies to the drawn fingers. The units are now written as w=6 nf=2, which ngspice models as two 3 um fingers, the same as the extraction.
+The diode is now a stack of four 3/2 fingers beside a stack of three, back to back on IB in the middle of the sink row. At the units' gate voltage they carry 1.09 and 1.48 uA. The copies are within 3.4% of their old values at tt, ss_cold and ff_hot (the table is in `doc/failures/comparator.md`, next to the comparator's). The stack of four sits on the left, so the diode's centroid is half a finger pitch (1.15 um) off the row's centre, which is small against the row's 59 um.
