@@ -1,17 +1,15 @@
 #!/usr/bin/env python3
-"""Datasheet tables from one signoff run: python3 doc/tables.py RUN_FOLDER [--log FILE ...]
+"""Datasheet tables from one signoff run: python3 doc/tables.py RUN_FOLDER
 
 RUN_FOLDER is what `signoff run signoff/daerc.toml` leaves (build/signoff/daerc). The results
 table has every row of the specification and of the project's configuration, with each corner's
-figure from spec/values.csv and whether it came from the schematic, the extracted layout or the
-model. Rows that signoff cannot run (the sequencer's benches and its flow) take their figures from
-the logs given with --log, which hold "name = value" lines, and are marked RTL or routed. The R_m
-table is the model bench's R_m sweep at tt: the pins that the datasheet's rules choose.
+figure from spec/values.csv and whether it came from the schematic, the extracted layout, the
+model, the sequencer's RTL or its routed netlist. The R_m table is the model bench's R_m sweep at
+tt: the pins that the datasheet's rules choose.
 """
 import argparse
 import csv
 import math
-import re
 import tomllib
 from collections import defaultdict
 from pathlib import Path
@@ -22,13 +20,13 @@ CONFIG = Path("signoff/daerc.toml")
 # "schematic" because the bias tree, thresholds and front end are not drawn, so the mark follows
 # the bench: E, the drawn OTA, helper, C_int bank and comparator as their extracted layouts with
 # the other blocks from their schematics; S, benches of undrawn blocks alone; M, the model (its
-# parameters from E block runs); RTL, the sequencer in Icarus or alone in d_cosim.
-SCHEMATIC_BENCHES = {"startup", "taps"}
+# parameters from E block runs); RTL, the sequencer in Icarus or alone in d_cosim; routed, the
+# flow's routed sequencer, whose setup is timed with the slow Liberty and hold with the fast.
+SCHEMATIC_BENCHES = {"taps"}
 MODEL_BENCHES = {"model"}
 MODEL_FIGURES = {"short.agreement_ppm"}
-RTL_BENCHES = {"cosim_smoke"}
-# the flow times setup with the slow Liberty and hold with the fast one; the rest has no corner
-LOGGED_CORNER = {"setup_slack_ns": "ss_cold", "hold_slack_ns": "ff_hot"}
+RTL_BENCHES = {"cosim_smoke", "seq_bench", "seq_reset"}
+ROUTED_BENCHES = {"seq_flow"}
 
 
 def rows():
@@ -48,15 +46,6 @@ def values(run):
             corner = line["where"].split()[0].rstrip(",")
             table[line["row"], corner].append((float(line["value"]), line["unit"], line["netlist"]))
     return table
-
-
-def logged(paths):
-    """figure name -> value, from 'name = value' lines of the given logs."""
-    figures = {}
-    for path in paths:
-        for name, value in re.findall(r"^(\w+)\s*=\s*(-?[\d.]+(?:e-?\d+)?)\s*$", Path(path).read_text(), re.M):
-            figures[name] = float(value)
-    return figures
 
 
 def number(value):
@@ -86,6 +75,8 @@ def mark(row):
         return "S"
     if bench in RTL_BENCHES:
         return "RTL"
+    if bench in ROUTED_BENCHES:
+        return "routed"
     return "E"
 
 
@@ -96,13 +87,11 @@ def cell(found, kind):
     return f"{number(figures[0])} to {number(figures[-1])} ({kind}, {len(figures)} values)"
 
 
-def results(run, logs):
+def results(run):
     table = values(run)
-    other = logged(logs)
     lines = ["| Row | Limit | tt | ss_cold | ff_hot |", "|---|---|---|---|---|"]
     for row in rows():
         cells = []
-        bench, figure = row["figure"].split(".")
         for corner in CORNERS:
             found = table.get((row["name"], corner))
             if found and "statistic" in row:
@@ -110,8 +99,6 @@ def results(run, logs):
                 cells.append(f"{number(worst)} ({mark(row)}, {row['statistic']} of {row['samples']} samples)")
             elif found:
                 cells.append(cell(found, mark(row)))
-            elif bench.startswith("seq_") and corner == LOGGED_CORNER.get(figure, "tt") and figure in other:
-                cells.append(f"{number(other[figure])} ({'routed' if bench == 'seq_flow' else 'RTL'})")
             else:
                 cells.append("")
         lines.append(f"| {row['about']} (`{row['name']}`) | {limit(row)} | " + " | ".join(cells) + " |")
@@ -158,11 +145,10 @@ def rm_table(run):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("run", type=Path)
-    parser.add_argument("--log", action="append", default=[])
     args = parser.parse_args()
     print(rm_table(args.run))
     print()
-    print(results(args.run, args.log))
+    print(results(args.run))
 
 
 if __name__ == "__main__":

@@ -442,6 +442,30 @@ module tb_sequencer;
     for (int i = 0; i < 8; i++) rises_after[i] = 0;
   endtask
 
+  // EN dropped mid-measurement: DONE, ERR and sleep within a few clocks
+  task automatic drop_en(output int en_fall);
+    bit finished;
+    #4.0 EN = 1'b0;
+    en_fall = cycle;
+    wait_done(100, finished);
+    check(finished, "DONE never rose after EN fell");
+    check(t_done_rise - en_fall <= 6, $sformatf("DONE %0d clocks after EN fell", t_done_rise - en_fall));
+    clocks(2);
+  endtask
+
+  // EN back, and a measurement whose prime waits for the quiet count from quiet_from
+  task automatic restart_after_abort(input int quiet_from, input string from_what);
+    int quiet_end;
+    quiet_end = quiet_from + (16 << 2) * 50;
+    #4.0 EN = 1'b1;
+    clocks(3);
+    next_measurement();
+    measure_checks(50, 0, 1, 0, 40, 10, 0);
+    check(t_first_phi1 >= quiet_end && t_first_phi1 <= quiet_end + DIV + 3,
+          $sformatf("prime's PHI1 %0d clocks after %s, quiet count %0d clocks",
+                    t_first_phi1 - quiet_from, from_what, quiet_end - quiet_from));
+  endtask
+
   // Serial read-out, one bit per SCK rising edge, sampled before each edge
   task automatic shift_out(output logic [51:0] word);
     for (int i = 51; i >= 0; i--) begin
@@ -658,29 +682,16 @@ module tb_sequencer;
     #7.1 START = 1'b1;
     #200.0 START = 1'b0;
     begin
-      int  abort_at, prime_release, quiet_end, en_fall;
-      bit  finished;
+      int  abort_at, prime_release, en_fall;
       repeat (2) @(posedge PHI1);
       prime_release = t_phi1d_fall;
       clocks(10 * 50);
-      #4.0 EN = 1'b0;
-      en_fall = cycle;
-      wait_done(100, finished);
-      check(finished, "DONE never rose after EN fell");
-      check(t_done_rise - en_fall <= 6, $sformatf("DONE %0d clocks after EN fell", t_done_rise - en_fall));
-      clocks(2);
+      drop_en(en_fall);
       check(ERR && !QV && !AON && !HOLD && !PHI1, "ERR low, or QV, AON, HOLD or PHI1 high after the abort");
       abort_at = t_phi1_fall;
-      quiet_end = abort_at + (16 << 2) * 50;
       check(abort_at >= en_fall, "PHI1 fell before EN");
       check(prime_release + (16 << 2) * 50 < abort_at, "the prime's quiet count had not ended at the abort");
-      #4.0 EN = 1'b1;
-      clocks(3);
-      next_measurement();
-      measure_checks(50, 0, 1, 0, 40, 10, 0);
-      check(t_first_phi1 >= quiet_end && t_first_phi1 <= quiet_end + DIV + 3,
-            $sformatf("prime's PHI1 %0d clocks after the abort, quiet count %0d clocks",
-                      t_first_phi1 - abort_at, quiet_end - abort_at));
+      restart_after_abort(abort_at, "the abort");
     end
     EXC_LEN = 3'd0; SETTLE_LEN = 3'd0;
     end_case();
@@ -693,26 +704,13 @@ module tb_sequencer;
     #7.1 START = 1'b1;
     #200.0 START = 1'b0;
     begin
-      int  q1_release, quiet_end, en_fall;
-      bit  finished;
+      int  q1_release, en_fall;
       repeat (3) @(negedge PHI1D);
       clocks(5 * 50);
       q1_release = t_phi1d_fall;
-      #4.0 EN = 1'b0;
-      en_fall = cycle;
-      wait_done(100, finished);
-      check(finished, "DONE never rose after EN fell");
-      check(t_done_rise - en_fall <= 6, $sformatf("DONE %0d clocks after EN fell", t_done_rise - en_fall));
-      clocks(2);
+      drop_en(en_fall);
       check(ERR && !QV && !AON && !HOLD, "ERR low, or QV, AON or HOLD high after the abort");
-      quiet_end = q1_release + (16 << 2) * 50;
-      #4.0 EN = 1'b1;
-      clocks(3);
-      next_measurement();
-      measure_checks(50, 0, 1, 0, 40, 10, 0);
-      check(t_first_phi1 >= quiet_end && t_first_phi1 <= quiet_end + DIV + 3,
-            $sformatf("prime's PHI1 %0d clocks after the N1 release, quiet count %0d clocks",
-                      t_first_phi1 - q1_release, quiet_end - q1_release));
+      restart_after_abort(q1_release, "the N1 release");
     end
     SETTLE_LEN = 3'd0;
     end_case();
