@@ -50,7 +50,9 @@ let period_s = 2 * pi * sqrt(@lm[inductance] * @cm[capacitance])
 let t_read = tend
 source $ROOT/benches/read_counts.ctl
 
-* comparator edges over 16 periods, from the first edge 2 us after the frequency release
+* comparator edges over 16 rising and 16 falling periods, each from its first edge 2 us after the
+* frequency release, as the sequencer counts them; the core sleeps from DONE on, so no window
+* may reach past the sequencer's
 let t_rel = -1
 meas tran t_rel WHEN v(phi1d)=half FALL=2
 if t_rel < 0
@@ -64,8 +66,8 @@ let f16 = -1
 if ok > 0
   meas tran r0 WHEN v(comp)=half RISE=1 TD=$&t_from
   meas tran r16 WHEN v(comp)=half RISE=17 TD=$&t_from
-  meas tran f0 WHEN v(comp)=half FALL=1 TD=$&r0
-  meas tran f16 WHEN v(comp)=half FALL=17 TD=$&r0
+  meas tran f0 WHEN v(comp)=half FALL=1 TD=$&t_from
+  meas tran f16 WHEN v(comp)=half FALL=17 TD=$&t_from
   if r0 < 0 or r16 < 0 or f0 < 0 or f16 < 0
     let ok = 0
   end

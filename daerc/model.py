@@ -419,8 +419,8 @@ def largest_error(values):
 # Short case: period of the comparator's own edges over 16 periods
 
 def short_period_error(res, pins, blocks):
-    """As the short bench reads it: from the first rising edge 2 us after the release,
-    16 rising and 16 falling periods, against the series resonance."""
+    """As the short bench reads it: 16 rising and 16 falling periods, each from its first
+    edge 2 us after the release, against the series resonance."""
     ring = ring_down(res, pins, blocks)
     period = pins.div / F_CLK
     rising, falling = comparator_edges(ring, blocks, threshold_after_release(ring, pins, blocks, 0),
@@ -428,9 +428,9 @@ def short_period_error(res, pins, blocks):
     rising = rising[rising >= 2e-6]
     if len(rising) < 17:
         raise ModelError(f"only {len(rising)} rising edges after 2 us")
-    falling = falling[falling > rising[0]]
+    falling = falling[falling >= 2e-6]
     if len(falling) < 17:
-        raise ModelError(f"only {len(falling)} falling edges after the first rising edge")
+        raise ModelError(f"only {len(falling)} falling edges after 2 us")
     mean = ((rising[16] - rising[0]) + (falling[16] - falling[0])) / 32
     return (mean * res.f0 - 1) * 1e6
 
