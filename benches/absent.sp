@@ -21,7 +21,7 @@ stop when time > $&t_after
 resume
 
 let half = 0.9
-let tend = t_after
+let tend = t_after - 100n
 let t_done = -1
 meas tran t_done WHEN v(done)=half RISE=1
 let err_v = -1

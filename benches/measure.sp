@@ -34,7 +34,7 @@ resume
 
 let ok = 1
 let half = 0.9
-let t_read = t_after
+let t_read = t_after - 100n
 let t_done = -1
 meas tran t_done WHEN v(done)=half RISE=1
 let err_v = -1

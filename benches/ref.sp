@@ -20,7 +20,8 @@ save comp vout vmid res_n phi1d done err busy vdda#branch
 + mf15 mf14 mf13 mf12 mf11 mf10 mf9 mf8 mf7 mf6 mf5 mf4 mf3 mf2 mf1 mf0
 + n1_9 n1_8 n1_7 n1_6 n1_5 n1_4 n1_3 n1_2 n1_1 n1_0
 + n2_9 n2_8 n2_7 n2_6 n2_5 n2_4 n2_3 n2_2 n2_1 n2_0
-* The run ends 200 ns after DONE, so that ERR and the counts have settled; 600 us is a bound.
+* The run ends 200 ns after DONE and is read 100 ns after it, once ERR and the counts have
+* settled and inside the record; 600 us is a bound.
 stop when v(done) > 0.9
 tran 10n 600u
 let t_after = time[length(time) - 1] + 200n
@@ -30,7 +31,7 @@ resume
 
 let ok = 1
 let half = 0.9
-let tend = t_after
+let tend = t_after - 100n
 
 * end of the measurement
 let t_done = -1
