@@ -20,3 +20,9 @@ The short case was run five times at ss_cold and five times at ff_hot outside CI
 ## VOUT ramped at ff_hot after the prime
 At ff_hot the short case ended with ERR. After the prime release VOUT ramped down by about 7 mV/us and had moved 460 mV by auto-zero, so the stored threshold lay far below the centre of the frequency ring-down. The cause was C_rep's bottom plate, which floated outside test mode once its switch had moved to the ground end. The start-up step left it at -0.2 V, and its junction current flowed through C_rep into the virtual ground (about 1.3 nA at 85 C).
 The bottom plate now follows VG through a small TG outside test mode, and the ground switch is a T-switch whose middle node is held at VMID, so the off device has only the OTA offset across it. An integrator deck at ff_hot then gives 0.11 mV/us at code 1, from junction leakage at the plate. The OTA loop margin is unchanged (52.9, 53.7 and 50.5 deg).
+
+## Short case measured past DONE
+Once DONE came at the end of the last count, without the trailing settle, the short deck at tt found no 17th falling edge of COMP. The sequencer had taken the falling edge just before the deck's first rising edge as the start of MF, so MF, and with it the measurement, ended half a period before the deck's falling window did, and the core was asleep by then. The deck now starts each window at its own first edge 2 us after the release, as the sequencer does, and the model reads the same windows.
+
+## Results read at the record's last point
+The whole-circuit decks stop 200 ns after DONE (`stop when`, then `resume` to a second stop). At ff_hot the second stop fell exactly on the breakpoint it set, so the last point of the record was the time at which ERR was read, and `meas ... AT` failed there. The decks now read ERR and the counts 100 ns after DONE, inside the record.
