@@ -112,10 +112,13 @@ XHGI HGS IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.
 XCHG VSSA HGATE VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VMID buffer, NMOS-input follower
-* IB diode 1/2 n at 2.5 uA, two 1/2 copies make a 5 uA tail
+* IB diode 1/2 n at 2.5 uA, three 1/2 copies make a 7.5 uA tail
+* At 5 uA the drive kicks through the clamp left VMID 1.3 mV low at each release, and its
+* slow recovery during the count skewed the two edges of the short case at ff_hot.
 XMIB IB IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT1 TAIL IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2 TAIL IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT7 TAIL IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wake boost, four more copies while HOLD is low
 * At 5 uA the follower slews 47 pF at 0.1 V/us and settles with a 1 us time constant, which put

@@ -35,3 +35,5 @@ The following failures were met on the way.
 **Standby leaked 278 nA at ff_hot.** Standard 0.15 um pfets leak about 50 nA per um of width at ff_hot with Vgs = 0, and the power switches and the tap decode had about 16 um of them. The power switches are now 0.5 um long and every 0.15 um pfet in the cell is hvt, which leaves 0.84 nA.
 
 The noise of VMID is about twice the former string's kT/C on 53 pF (20 against 9 uV), which adds about 0.4 mV at the comparator at code 1 in quadrature with the integrator's noise. The kit models no gate leakage, so the droop figure leaves out the follower's gate current on HN.
+
+**The drive kicked the held VMID.** During each excitation the drive's edges reach VMID through C_p and the clamp, about 6 mV steps on 47 pF at 0.5 MHz. The 5 uA follower recovered from them unevenly, so VMID left the clamp about 1.3 mV below its settled value and came back over several microseconds after the release, while the count ran. The integrator carries that about 22 times to VOUT at code 1, and the short case at ff_hot read its rising and falling periods at -2554 and +4109 ppm, 387 ppm from the model; one run there ended with ERR. A third tail copy (7.5 uA) brought the two edges to -1678 and +3139 ppm and the model agreement to 332 ppm at ff_hot (274 at tt), with the supply, droop, wake and standby rows unchanged within a few percent (`signoff sim` of `short`, `supply_step`, `vmid_droop`, `wake`, `standby` on a scratch configuration with this cell). A tail of 10 uA did better (308 ppm) but would have cost the integrating current its budget.
