@@ -261,3 +261,85 @@ are from ``signoff sim`` on the schematic unless they say extracted.
        the steady state), so an initial condition at t = 0 would decay for 1.5 time constants
        before the prime and change no counted figure.
      - ``short``; ``ref``; ``testmode``; ``cosim_smoke``
+
+Review of the third landing and of the second-release plan
+-----------------------------------------------------------
+
+The landed IP was run on a clean clone and read, and the second-release plan was worked through
+by hand. The findings below are the ones that concern the IP on a board: its supply, its sleep
+between readings and the rows that signoff can run. Figures name their bench; the rows are
+run in every CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3.1
+     - Five rows stood in the pending list as ``tool:`` rows, although signoff runs a command
+       bench with no ``cell`` key in a configuration of kind models without asking it to read
+       the netlist.
+     - serious
+     - ``seq_bench`` and ``seq_reset`` lost their ``cell`` key and ``seq_flow`` runs
+       ``flow/run.sh`` as a command bench; CI runs the flow once, through signoff.
+     - ``sequencer_bench``, ``sequencer_reset``, ``sequencer_routing``,
+       ``sequencer_setup_slack``, ``sequencer_hold_slack``
+   * - 3.2
+     - VMID followed VDDA/2 while RES_P is held at VSSA, so a 1 mV VDDA step after auto-zero
+       moved VOUT − VTH by 11.2 mV at code 1 (tt).
+     - serious
+     - VMID is sampled from a divider onto a held capacitor while HOLD is low and buffered
+       from it; the threshold string stays on with VMID as its tap, and the decoupling is on
+       VSSA. The same bench on the former cell gave 11.18 mV/mV, so the bench reproduces the
+       case.
+     - ``supply_step_rejection``, ``supply_ripple_rejection``, ``vmid_hold_droop``
+   * - 3.3
+     - With EN low the core still drew 32.9 µA (the divider, and the bias pull-up carrying the
+       bench's sink current).
+     - serious
+     - The sequencer's AON powers the core from START to DONE. The string, the sample divider
+       and the buffer have power switches, and the bias tree opens its input branch, so the
+       bench's mirror sink finds no path from VDDA.
+     - ``standby_current`` (tt), ``standby_current_corners`` (stretch, every corner)
+   * - 3.4
+     - The start-up figure was the time for 10 µA to charge three small diodes, and the
+       supply-ramp event was hidden behind it; nothing timed the wake of the loaded core.
+     - moderate
+     - ``startup`` loads the tree with the real blocks and reports the EN and the ramp events
+       apart; a wake bench times VMID, VOUT and every bias branch from AON with the whole core
+       as load, and the sequencer's WAKE is 20 µs, 1.8 times the worst corner (11.1 µs at
+       ss_cold, set by VMID, in the CI run of commit 3403ec4).
+     - ``bias_startup``, ``wake_time``
+   * - 3.5
+     - The OTA's gain at 1 MHz fell to 34.2 dB at VOUT = VMID + 0.56 V at 1.62 V, which the
+       C_int rule allows.
+     - moderate
+     - Narrowing the rule to 40 dB (VMID + 0.48 V) refused 2 MHz at Q 100, 0.1 MHz at
+       100 kΩ and 1 MHz at Q 600, 120 kΩ, so the rule stays and VMID moves to 0.44 VDDA,
+       which shares the swing between the pfet output stage and the nfet sink. The second
+       stage keeps its size, since a wider pfet would no longer match the mirror's gate
+       voltage and would add systematic offset to the release level.
+     - ``ota_gain_at_swing`` (ss_cold)
+   * - P.1
+     - Without the trailing settle the next prime started on 188 mV of ringing at the
+       R_m 75 kΩ pins, and the stored centre was off by up to ±15.7 mV (Q −14% or +21%).
+     - serious
+     - DONE rises at the end of the last count, and the sequencer holds the next excitation
+       until 16·2^SETTLE_LEN drive periods after the last release (also after ERR or an EN
+       abort). The model reproduces the case: a prime 20 µs after the last release reads
+       Q −23% at tt, and with the quiet count −2.55%, the same as from rest (model bench,
+       CI run of commit 3403ec4).
+     - ``seq_bench`` case ``start_after_done``; ``q_error_after_done_model``
+   * - P.4
+     - A VMID held with the string asleep droops about 2.5 mV/ms at ff_hot, which the
+       comparator sees 10.7 times at code 2.
+     - serious
+     - The string stays on. The held node is C_H behind a hold switch whose p-well and source
+       sit on the live divider tap, and the buffer, not C_H, carries the drive current that
+       the clamp returns. The switch gate ramps down so that the hold step is 35 to 70 µV.
+     - ``vmid_hold_droop`` over 120 ms, the longest auto-zero-to-last-count interval at
+       DIV 500 with EXC_LEN and SETTLE_LEN 7

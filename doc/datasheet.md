@@ -13,7 +13,7 @@ The IP runs from one 1.62 to 1.98 V analog supply over -20 to 85 C, from a 50 MH
 | VDDA, VSSA | supply | analog supply, 1.62 to 1.98 V |
 | VDDD, VSSD | supply | sequencer supply |
 | IBIAS | in | 10 uA sunk by the board from the on-chip PMOS diode |
-| EN | in | bias on; START is allowed 12 us after EN |
+| EN | in | master enable, synchronised by the sequencer; START is ignored while EN is low, and EN falling during a measurement ends it with ERR |
 | EXC | in | drive, 0 to 100 mV square wave through 1 kOhm, at DRV's frequency and phase |
 | RES_P, RES_N | analog | resonator; RES_P is held at VSSA outside the excitation, RES_N is the integrator's virtual ground |
 | TEST | in | test tone, through 0.1 pF on chip |
@@ -32,17 +32,20 @@ The IP runs from one 1.62 to 1.98 V analog supply over -20 to 85 C, from a 50 MH
 
 ## Measurement sequence
 
-A measurement starts on START with TMODE low and runs the steps below. Every excitation starts and ends on a DRV rising edge, and PHI1D releases the integrator (5 DIV + 2)/4 clocks after the excitation ends. Each step ends with a settle of 16 x 2^SETTLE_LEN drive periods, so every excitation starts from a quiet resonator.
+The analog core is asleep between measurements. START (with EN high) raises the sequencer's internal AON, which powers every analog block, and the sequencer waits WAKE = 1000 clocks (20 us) while VMID, the integrator and the bias branches settle. It then raises HOLD, which freezes the VMID reference until DONE, and runs the steps below. Every excitation starts and ends on a DRV rising edge, and PHI1D releases the integrator (5 DIV + 2)/4 clocks after the excitation ends. Each step but the last ends with a settle of 16 x 2^SETTLE_LEN drive periods, so every excitation starts from a quiet resonator.
 
 | Step | What happens | Length |
 |---|---|---|
+| Wake | AON high, HOLD low, the helper holds VOUT at VMID | WAKE = 20 us |
 | Prime | excitation, release, settle | T_step = (16 x 2^EXC_LEN + 16 x 2^SETTLE_LEN + 1.25) x DIV / f_clk |
 | Auto-zero | at the end of the prime's settle, TAP = 0, PHIAZ for 128 clocks, PHIAZ2 4 clocks longer | inside the prime's settle |
-| Frequency | excitation and release as in the prime; M and MF count N periods from the first edge 2 us and two edges after the release | T_step |
-| Q (QEN high) | the same at TAP = 1 (N1) and at TAP = 2 (N2); each counts rising edges until none has come for 2 drive periods | 2 T_step |
-| Done | DONE rises, BUSY falls, the counts are held on the pins and on SDO | |
+| Frequency | excitation and release as in the prime; M and MF count N periods from the first edge 2 us and two edges after the release | T_step, or up to the count's end when it is the last step |
+| Q (QEN high) | the same at TAP = 1 (N1) and at TAP = 2 (N2); each counts rising edges until none has come for 2 drive periods | T_step each, the last one up to the count's end |
+| Done | DONE rises when the last count ends, AON and HOLD fall, the counts are held on the pins and on SDO | |
 
-A measurement with Q takes 4 T_step, and 2 T_step without. For the reference resonator (1 MHz, Q 100, R_m 100 kOhm) at the pins of the next section, T_step is 385 us and a measurement with Q takes 1.54 ms.
+The resonator still rings when DONE rises. The sequencer therefore counts 16 x 2^SETTLE_LEN drive periods from the last release, with the analog asleep, and the next excitation waits for that count. A START that comes during it is accepted and the wake runs beside it, so a new measurement may be started as soon as DONE rises. The same quiet count follows an ERR and an EN abort.
+
+A measurement with Q takes WAKE plus about 4 T_step less one settle, and 2 T_step less one settle without. For the reference resonator (1 MHz, Q 100, R_m 100 kOhm) at the pins of the next section, T_step is 385 us, and a measurement with Q takes about 1.33 ms.
 
 ERR is raised, and no frequency may be taken, when a half period falls outside DIV/2 +- DIV/4 clocks, a period outside DIV +- DIV/4, no edge comes within 4 drive periods of the start of a count window, or a count does not end within 2(N + 4) drive periods. An absent resonator, an oscillating loop or noise therefore ends in ERR.
 
@@ -53,7 +56,7 @@ The pins follow from the resonator's expected frequency, Q and R_m by these rule
 1. DIV is f_clk / f rounded to the nearest clock. The drive is then up to half a clock step off the resonance, which is 1% at 2 MHz. A high-Q resonator that far off the drive builds up a small ring-down.
 2. SETTLE_LEN is the smallest code whose settle is at least 8 time constants, 16 x 2^SETTLE_LEN >= 8Q/pi drive periods.
 3. EXC_LEN starts at the smallest code whose excitation is at least 3 time constants.
-4. C_int is the code that gives the largest ring-down whose peak stays inside the OTA's swing at 1.62 V, 0.25 V from each rail, with 140 mV allowed for the release level (the largest release level with the OTA's 3 sigma offset, at code 1). Where no code keeps the peak inside, EXC_LEN is shortened until one does.
+4. C_int is the code that gives the largest ring-down whose peak stays within 0.56 V of VMID at 1.62 V, with 140 mV of that allowed for the release level (the largest release level with the OTA's 3 sigma offset, at code 1). VMID sits at 0.44 VDDA, where the OTA keeps 40 dB of gain at 1 MHz over that whole swing at the slow, cold corner (`ota_gain_at_swing`). Where no code keeps the peak inside, EXC_LEN is shortened until one does.
 5. NSEL is high (N = 64) when the ring-down stays above 20 mV for 68 periods, and low (N = 16) when it does so for 20. A ring-down that does not last 20 periods cannot be read.
 6. QEN may be high when the ring-down passes the 200 mV tap for two periods with 25% to spare. Otherwise Q is not read.
 
@@ -61,16 +64,16 @@ At 1 MHz and Q 100 the rules give the following. Q is read up to 200 kOhm of thi
 
 | R_m | C_int code | EXC_LEN | SETTLE_LEN | N | ring-down | Q read |
 |---|---|---|---|---|---|---|
-| 50 kOhm | 3 | 2 | 4 | 64 | 349.0 mV | yes |
-| 75 kOhm | 2 | 2 | 4 | 64 | 352.5 mV | yes |
-| 100 kOhm | 2 | 3 | 4 | 64 | 299.8 mV | yes |
-| 150 kOhm | 1 | 2 | 4 | 64 | 351.7 mV | yes |
-| 200 kOhm | 1 | 3 | 4 | 64 | 299.1 mV | yes |
-| 300 kOhm | 1 | 3 | 4 | 64 | 199.9 mV | no |
-| 400 kOhm | 1 | 3 | 4 | 16 | 150.1 mV | no |
-| 500 kOhm | 1 | 3 | 4 | 16 | 120.2 mV | no |
+| 50 kOhm | 3 | 2 | 4 | 64 | 349.2 mV | yes |
+| 75 kOhm | 2 | 2 | 4 | 64 | 352.9 mV | yes |
+| 100 kOhm | 2 | 3 | 4 | 64 | 300.2 mV | yes |
+| 150 kOhm | 1 | 2 | 4 | 64 | 352.5 mV | yes |
+| 200 kOhm | 1 | 3 | 4 | 64 | 299.8 mV | yes |
+| 300 kOhm | 1 | 3 | 4 | 64 | 200.3 mV | no |
+| 400 kOhm | 1 | 3 | 4 | 16 | 150.4 mV | no |
+| 500 kOhm | 1 | 3 | 4 | 16 | 120.4 mV | no |
 
-The ring-down is the model's amplitude at the frequency release at tt, from the model bench's R_m sweep in the run at commit 0ffab1c (`signoff run signoff/daerc.toml`, about 34 min on 8 cores, faults included); the pins do not depend on the corner, because the rules take the lowest supply. The table is printed by `python3 doc/tables.py` from that run's folder.
+The ring-down is the model's amplitude at the frequency release at tt, from the model bench's R_m sweep in the CI run of commit 3403ec4; the pins do not depend on the corner, because the rules take the lowest supply. The table is printed by `python3 doc/tables.py` from that run's folder.
 
 For example, `make measure F=1.2e6 Q=150 RM=200e3 CORNER=ss_cold` picks DIV 42, N = 64, EXC_LEN 2, SETTLE_LEN 5 and CINT 1. The drive is then 0.8% below the resonance, 1.2 times the resonator's bandwidth, and the ring-down of about 130 mV does not pass the 200 mV tap twice, so the command says that Q is not read and gives the frequency alone. `make measure ... SIM=transistors` runs the same case on the whole circuit instead of the model (minutes for each ring-down).
 
@@ -85,11 +88,15 @@ With TMODE high the resonator is replaced by a tone on TEST, coupled through 0.1
 
 A part passes when it is inside both windows. Without a tone the sequencer ends in ERR.
 
-## Supply and energy
+## Supply, sleep and energy
 
-The analog supply draws 151.5 uA on average over the reference run at tt, from 12 us to DONE (`supply_current`, extracted core, run at commit 0ffab1c). That run reads frequency alone with EXC_LEN 1 where the pins above have 3; taking its mean current over the 1.54 ms that the reference resonator needs at those pins with Q gives 151.5 uA x 1.8 V x 1.54 ms = 420 nJ, and 210 nJ without Q. The current in the Q steps has not been simulated on its own.
+Between measurements the analog core is asleep: the bias tree's input branch is open, and the threshold string, the sample divider and the VMID buffer are switched off, while the board's IBIAS sink stays connected. With EN high and no measurement running, the core draws 0.0034 uA from VDDA at tt and at most 0.39 uA at ff_hot (`standby`, whole core with a mirror sink on IBIAS, taken from a transient, the CI run of commit 3403ec4). START wakes it. VMID, VOUT and every bias branch are within 0.1 mV and 1% of their final values 9.0, 11.1 and 8.1 us at tt, ss_cold and ff_hot after AON rises (`wake`, the CI run of commit 3403ec4), so the sequencer's 20 us wake keeps 1.8 times the slowest corner.
 
-The sequencer's supply is not simulated in ngspice. The stock flow's `report_power` on the routed sequencer (`make seq-flow` at commit 0ffab1c) gives 1.77 mW with the slow Liberty and 2.79 mW with the fast one at 50 MHz, with OpenSTA's default activity on the data nets and no activity from simulation. The clock tree's share, 0.56 mW with the slow Liberty, does not depend on that activity, and it alone is 0.87 uJ over a measurement with Q, twice the analog part. The sequencer has no clock gate, so it draws that power whenever CLK runs.
+While integrating, the core draws 118.6 uA at tt (the reference run's frequency count, `integrating_current`), and 122.5 uA on average from START to DONE (`supply_current`), both from the CI run of commit 3403ec4. At the reference resonator's pins with Q (about 1.33 ms from START to DONE) that mean current gives about 290 nJ of analog energy, and 130 nJ for the frequency alone (about 0.60 ms); the current in the Q steps has not been simulated apart.
+
+The supply may move during a measurement. VMID is sampled from a 0.44 VDDA divider onto a held capacitor when the wake ends and buffered from it until DONE, so VG and T0 no longer follow VDDA while RES_P is held at VSSA. At code 1, a VDDA step after auto-zero moves VOUT - VTH at T0 by 0.23, 0.22 and 0.29 mV per mV, ripple at 1 MHz by 0.10, 0.10 and 0.11 mV per mV, and the held VMID's droop over 120 ms, the longest auto-zero-to-last-count interval that the pins allow, reaches the comparator as 0.019, 0.004 and 0.33 mV at tt, ss_cold and ff_hot (`supply_step`, `vmid_droop`, the CI run of commit 3403ec4). The T50 and T200 taps stay string taps above the held VMID, so they move by 1/20 and 4/20 of a VDDA step. A supply change dV between auto-zero and the last Q count therefore moves Q by about ((r + 0.2)/200 - (r + 0.05)/50) x dV / ln 4, with r the step figure above and dV in mV: 0.31% of Q per mV at the worst corner. Against the reference case's 2.55% model error and the 8% limit, **VDDA must stay within +-15 mV from the end of the wake to the last Q count**; the frequency reading is not affected, because the two-edge mean cancels a threshold offset.
+
+The sequencer's supply is not simulated in ngspice. The stock flow's `report_power` on the routed sequencer (`make seq-flow` at commit 0ffab1c) gives 1.77 mW with the slow Liberty and 2.79 mW with the fast one at 50 MHz, with OpenSTA's default activity on the data nets and no activity from simulation. The clock tree's share, 0.56 mW with the slow Liberty, does not depend on that activity. The sequencer has no clock gate yet, so it draws that power whenever CLK runs.
 
 ## Performance
 
@@ -98,49 +105,68 @@ Every row of the specification and of the project's configuration, at each corne
 - E: transistors in ngspice, with the OTA, helper, C_int bank and comparator as their extracted layouts and the bias tree, thresholds and front end from their schematics (signoff's `spec/values.csv` calls such a netlist schematic, because not every block is drawn);
 - S: transistors, a bench of undrawn blocks alone (schematic);
 - M: the model, with its parameters from block runs on the E netlist at the same corner;
-- RTL: the sequencer in Icarus (`make test`), or alone in d_cosim; routed: `make seq-flow`, setup timed with the slow Liberty and hold with the fast.
+- RTL: the sequencer in Icarus, or alone in d_cosim; routed: the sequencer through the stock OpenROAD flow (`flow/run.sh`), with setup timed at the slow Liberty corner and hold at the fast one; both run under signoff at one corner.
 
-The E, S and M figures come from the run at commit 0ffab1c (`signoff run signoff/daerc.toml`, about 34 min on 8 cores, faults included); the RTL and routed figures from `benches/seq_bench.sh`, `benches/seq_reset.sh` and `make seq-flow` at the same commit. `.ci/run` on a clean clone of commit 13a56da gave the same `spec/values.csv` line for line, the same model bench figures and the same flow, sequencer-bench and reset figures. Ranges are over 20 fixed-seed mismatch samples. The table is printed by `python3 doc/tables.py build/signoff/daerc --log ...` with those three logs.
+The E, S, M, RTL and routed figures come from `.ci/run` on a clean clone of commit 3403ec4 with an empty HOME (28 min 24 s on 8 cores, faults included). Ranges are over 20 fixed-seed mismatch samples. The table is printed by `python3 doc/tables.py build/signoff/daerc`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Comparator period error against series resonance over 16 cycles, short case, extracted core (transistors) (`short_period_error`) | -1200 to 1200 ppm | 671.1 (E) | 689.8 (E) | 714.9 (E) |
-| Sequencer count of the short case against the comparator's own edges (transistors) (`short_count`) | -1 to 1 counts | -0.2575 (E) | 0.2275 (E) | 0.2075 (E) |
-| Test-mode M for a 1 MHz tone at N = 16 (transistors) (`testmode_m`) | 799 to 801 counts | 800 (E) | 800 (E) | 800 (E) |
+| Comparator period error against series resonance over 16 cycles, short case, extracted core (transistors) (`short_period_error`) | -1200 to 1200 ppm | 714.9 (E) | 749.3 (E) | 730.5 (E) |
+| Sequencer count of the short case against the comparator's own edges (transistors) (`short_count`) | -1 to 1 counts | -0.2925 (E) | 0.18 (E) | 0.195 (E) |
+| Test-mode M for a 1 MHz tone at N = 16 (transistors) (`testmode_m`) | 799 to 801 counts | 800 (E) | 800 (E) | 799 to 800 (E, 2 values) |
 | Frequency error of one measurement, reference case, N = 64 (transistors) (`ref_f_error`) | -1500 to 1500 ppm | -36.07 (E) |  |  |
-| Mean analog supply current over a measurement (transistors) (`supply_current`) | 180 uA max | 151.5 (E) |  |  |
-| Residual at the 0 mV tap after auto-zero, fixed-seed mismatch (extracted) (`residual_after_az`) | -3 to 3 mV | -0.3963 to -0.1859 (E, 20 values) |  |  |
-| Residual at the 0 mV tap after auto-zero, nominal devices at every corner (extracted) (`residual_after_az_corners`) | -3 to 3 mV | -0.3883 (E) | 0.1922 (E) | -0.592 (E) |
-| Comparator offset before auto-zero, fixed-seed mismatch (reported) (`offset_before_az`) | none, reported, stretch | 4.488 to 27.7 (E, 20 values) |  |  |
-| Integrator OTA loop phase margin, worst over C_int codes and modes (`ota_phase_margin`) | 45 deg min | 55.5 (E) | 53.41 (E) | 51.92 (E) |
-| Helper precharge loop phase margin, worst over C_int codes (`helper_phase_margin`) | 45 deg min | 72.99 (E) | 91.38 (E) | 58.68 (E) |
-| Comparator preamp loop phase margin during auto-zero (`az_phase_margin`) | 45 deg min | 76.68 (E) | 62.06 (E) | 81.84 (E) |
-| Bias tree start-up to 95% of every branch current (`bias_startup`) | 10 us max | 0.02452 (S) | 0.0249 (S) | 0.02548 (S) |
+| Mean analog supply current over a measurement (transistors) (`supply_current`) | 180 uA max | 122.5 (E) |  |  |
+| Residual at the 0 mV tap after auto-zero, fixed-seed mismatch (extracted) (`residual_after_az`) | -3 to 3 mV | -0.3943 to 0.1989 (E, 20 values) |  |  |
+| Residual at the 0 mV tap after auto-zero, nominal devices at every corner (extracted) (`residual_after_az_corners`) | -3 to 3 mV | -0.2006 (E) | -0.1959 (E) | -0.582 (E) |
+| Comparator offset before auto-zero, fixed-seed mismatch (reported) (`offset_before_az`) | none, reported, stretch | 9.397 to 24.52 (E, 20 values) |  |  |
+| Integrator OTA loop phase margin, worst over C_int codes and modes (`ota_phase_margin`) | 45 deg min | 55.73 (E) | 54.33 (E) | 51.96 (E) |
+| Helper precharge loop phase margin, worst over C_int codes (`helper_phase_margin`) | 45 deg min | 72.65 (E) | 90.87 (E) | 58.59 (E) |
+| Comparator preamp loop phase margin during auto-zero (`az_phase_margin`) | 45 deg min | 80.02 (E) | 72.47 (E) | 83.19 (E) |
+| Bias tree start-up to 95% of every branch current (`bias_startup`) | 10 us max | 0.03109 (E) | 0.03046 (E) | 0.02229 (E) |
 | Frequency error, reference case, N = 64, best C_int code (model) (`ref_f_error_model`) | 1500 ppm max | 192.4 (M) | 192.4 (M) | 192.4 (M) |
 | Frequency error, reference case, stretch (model) (`ref_f_error_model_stretch`) | 1000 ppm max, stretch | 192.4 (M) | 192.4 (M) | 192.4 (M) |
 | Q error, reference case (model) (`ref_q_error_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
-| Q error over Q 200 to 600, stretch (model) (`high_q_error_model_stretch`) | 4 % max, stretch | 6.18 (M) | 6.18 (M) | 6.63 (M) |
-| Frequency error at 1 MHz over R_m 50 to 500 kOhm, each at its best C_int code (model) (`rm_f_error_model`) | 2000 ppm max | 1248 (M) | 625.4 (M) | 625.4 (M) |
-| Model against transistors on the short-case period error (`short_model_agreement`) | 400 ppm max | 236.7 (M) | 190.3 (M) | 316 (M) |
+| Q error over Q 200 to 600, stretch (model) (`high_q_error_model_stretch`) | 4 % max, stretch | 5.73 (M) | 5.73 (M) | 6.63 (M) |
+| Frequency error at 1 MHz over R_m 50 to 500 kOhm, each at its best C_int code (model) (`rm_f_error_model`) | 2000 ppm max | 625.4 (M) | 1248 (M) | 625.4 (M) |
+| Model against transistors on the short-case period error (`short_model_agreement`) | 400 ppm max | 274.4 (M) | 275.4 (M) | 332.4 (M) |
 | Self-checking sequencer bench around the model (`sequencer_bench`) | 0 failures max | 0 (RTL) |  |  |
 | Outputs unknown after reset in Icarus (`sequencer_reset`) | 0 outputs max | 0 (RTL) |  |  |
 | Routed sequencer on sky130_fd_sc_hd, router violations (`sequencer_routing`) | 0 violations max | 0 (routed) |  |  |
-| Worst setup slack at 50 MHz, slow and fast corners, 5% derate (`sequencer_setup_slack`) | 0 ns min |  | 6.141 (routed) |  |
-| Worst hold slack, slow and fast corners, 5% derate (`sequencer_hold_slack`) | 0 ns min |  |  | 0.196 (routed) |
-| Release level with +-3 mV forced OTA offset, precharge and release (extracted OTA, helper and bank) (`release_level_offset`) | 100 mV max | 128.7 (E) | 131 (E) | 135 (E) |
+| Worst setup slack at 50 MHz, slow and fast corners, 5% derate (`sequencer_setup_slack`) | 0 ns min | 6.181 (routed) |  |  |
+| Worst hold slack, slow and fast corners, 5% derate (`sequencer_hold_slack`) | 0 ns min | 0.221 (routed) |  |  |
+| Release level with +-3 mV forced OTA offset, precharge and release (extracted OTA, helper and bank) (`release_level_offset`) | 100 mV max | 127.6 (E) | 128.8 (E) | 134.4 (E) |
 | d_cosim warnings of a co-simulation out of step with the analog time steps, short case (transistors) (`short_cosim_warnings`) | 0 warnings max | 0 (E) | 0 (E) | 0 (E) |
 | d_cosim warnings, test mode (transistors) (`testmode_cosim_warnings`) | 0 warnings max | 0 (E) | 0 (E) | 0 (E) |
 | d_cosim warnings, reference case (transistors) (`ref_cosim_warnings`) | 0 warnings max | 0 (E) |  |  |
 | M over 16 periods of a 1.0009 MHz comparator stand-in through d_cosim (`cosim_smoke_count`) | 799 to 801 counts | 800 (RTL) |  |  |
-| VOUT drift with the resonator at rest after release, worst over C_int codes (extracted OTA, helper and bank) (`integrator_drift`) | -10 to 10 uV/us | 1.051 (E) | 0.8477 (E) | 1.041 (E) |
-| T200 over T50, both above VMID through the mux, fixed-seed mismatch; the Q formula takes ln 4 (schematic) (`tap_ratio`) | 3.98 to 4.02 ratio | 3.988 to 4.009 (S, 20 values) |  |  |
-| OTA gain at 1 MHz with the code-7 load; 46 dB is the plan's 200 MHz gain-bandwidth (extracted OTA) (`ota_gain_bandwidth`) | 46.02 dB min, stretch | 46.3 (E) | 45.88 (E) | 46.33 (E) |
-| OTA input offset, 3 sigma about the mean over 20 fixed-seed samples; 3 mV is the plan's budget (extracted OTA) (`ota_offset_spread`) | 3 mV max, stretch | 3.552 (E, 3sigma of 20 samples) |  |  |
-| Swing left at the ring-down's peak, reference amplitude at code 1, with the OTA and helper mismatch (extracted OTA, helper and bank) (`release_headroom_code1`) | 0 mV min, stretch |  | 5.862 to 138.4 (E, 20 values) |  |
-| Noise at the comparator input at CINT = 1, integrator from 10 kHz and the comparator's preamp, rms; 1 mV is the plan's budget (.noise estimate) (`noise_at_comparator`) | 1 mV max, stretch | 1.582 (M) | 1.64 (M) | 1.83 (M) |
+| VOUT drift with the resonator at rest after release, worst over C_int codes (extracted OTA, helper and bank) (`integrator_drift`) | -10 to 10 uV/us | 1.052 (E) | 0.8485 (E) | 1.063 (E) |
+| T200 over T50, both above VMID through the mux, fixed-seed mismatch; the Q formula takes ln 4 (schematic) (`tap_ratio`) | 3.98 to 4.02 ratio | 3.99 to 4.01 (S, 20 values) |  |  |
+| OTA gain at 1 MHz with the code-7 load; 46 dB is the plan's 200 MHz gain-bandwidth (extracted OTA) (`ota_gain_bandwidth`) | 46.02 dB min, stretch | 46.14 (E) | 45.62 (E) | 46.24 (E) |
+| OTA input offset, 3 sigma about the mean over 20 fixed-seed samples; 3 mV is the plan's budget (extracted OTA) (`ota_offset_spread`) | 3 mV max, stretch | -3.81 (E, 3sigma of 20 samples) |  |  |
+| Swing left at the ring-down's peak, reference amplitude at code 1, with the OTA and helper mismatch (extracted OTA, helper and bank) (`release_headroom_code1`) | 0 mV min, stretch |  | 2.905 to 133.7 (E, 20 values) |  |
+| Noise at the comparator input at CINT = 1, integrator from 10 kHz and the comparator's preamp, rms; 1 mV is the plan's budget (.noise estimate) (`noise_at_comparator`) | 1 mV max, stretch | 1.69 (M) | 1.527 (M) | 2.006 (M) |
 | ERR high at the end of a measurement with RES_P and RES_N open (transistors) (`absent_resonator_err`) | 1 flag min | 1 (E) |  |  |
+| OTA gain at 1 MHz with VOUT at either edge of the swing that the C_int rule allows, code-7 load (extracted OTA) (`ota_gain_at_swing`) | 40 dB min |  | 42.69 (E) |  |
+| Q error of a measurement started straight after the DONE of another, 1 MHz, Q 100, R_m 75 kOhm at its datasheet pins, worst of 10 seeds (model) (`q_error_after_done_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
+| Mean VDDA current over the frequency count of the reference case, integrator released and comparator counting (transistors) (`integrating_current`) | 120 uA max | 118.6 (E) |  |  |
+| VDDA current with EN high and AON low, whole core, bench IBIAS sink connected (transistors) (`standby_current`) | 1 uA max | 0.00335 (E) |  |  |
+| VDDA current with AON low at every corner, printed against the typical corner's limit (transistors) (`standby_current_corners`) | 1 uA max, stretch | 0.00335 (E) | 0.000634 (E) | 0.3925 (E) |
+| AON to VMID and VOUT within 0.1 mV and every bias branch within 1% of final, whole core as load (transistors) (`wake_time`) | 20 us max | 9.036 (E) | 11.12 (E) | 8.126 (E) |
+| Change of VOUT - VTH at T0 per mV of a 10 mV VDDA step after auto-zero, code 1, drift before the step removed (extracted OTA, helper, bank and comparator; bias, thresholds and front end schematics) (`supply_step_rejection`) | 1 mV/mV max | 0.2348 (E) | 0.224 (E) | 0.2906 (E) |
+| Amplitude of VOUT - VTH at T0 per mV of 1 MHz VDDA ripple after auto-zero, code 1, resonator at rest (extracted OTA, helper, bank and comparator; bias, thresholds and front end schematics) (`supply_ripple_rejection`) | 3 mV/mV max | 0.1042 (E) | 0.1001 (E) | 0.1147 (E) |
+| Droop of the held VMID over 120 ms, the longest auto-zero to last count at DIV 500 and EXC_LEN = SETTLE_LEN = 7, times C_p/C_int at code 1; the budget is at ff_hot (thresholds and front end schematics, extracted comparator) (`vmid_hold_droop`) | 1 mV max | 0.0192 (E) | 0.00427 (E) | 0.3264 (E) |
 
-One row that gates is missed: `release_level_offset` (100 mV) stands in the pending list with four recorded attempts as out of reach with this architecture; the release budget in the C_int rule above carries the 140 mV instead. Of the stretch rows, which gate nothing, the Q error over Q 200 to 600 (6.6% against 4%), the noise at the comparator (1.8 mV against 1 mV), the OTA gain at 1 MHz at ss_cold and the OTA offset spread are missed.
+One row that gates is missed: `release_level_offset` (100 mV) stands in the pending list with four recorded attempts as out of reach with this architecture; the release budget in the C_int rule above carries the 140 mV instead. Of the stretch rows, which gate nothing, the Q error over Q 200 to 600 (6.6% against 4%), the noise at the comparator (2.0 mV against 1 mV), the OTA gain at 1 MHz at ss_cold (45.6 dB against 46.02) and the OTA offset spread (3.4 mV against 3 mV) are missed.
+
+## Design notes
+
+The virtual ground VG must not leak, because the integrator turns any current into a drift of VOUT between auto-zero and each count. Every junction on VG therefore faces VMID rather than a rail: the clamp and the C_rep switches sit in isolated p-wells on VMID (or on rep_mid, which is VMID outside test mode), and the clamp pfet's n-well is on VMID. VOUT then drifts about 1 uV/us at every corner with the resonator at rest (`integrator_drift`).
+
+VMID is driven by a follower from a held capacitor C_H (4 pF). While HOLD is low, C_H follows a 0.44 VDDA divider through one low-Vt switch whose isolated p-well and source sit on the divider's tap, so that once it is off its junction sees only the tap's drift. Its gate falls slowly after HOLD rises, which leaves 35 to 70 uV of hold step. The threshold string keeps running with VMID as its sixteenth tap, so T50 and T200 stay one and four units above the held VMID and their ratio stays exactly 4 by matching (`tap_ratio`). The follower, not C_H, takes the drive current that the clamp returns into VMID during each excitation. VMID sits at 0.44 VDDA because the OTA's pfet output stage needs more headroom than its nfet sink.
+
+The drawn cells are matched as follows. The OTA's input pair is one ten-finger device in the order AABBBBAA with dummies, its mirror the same, and its tail, output sinks and the stacked 2.5 uA diode share one common-centroid row. The C_int bank is a 5 x 5 array of units with the groups 4 2 4 / D 1 D / 4 2 4 in the middle and a ring of dummies, VG on metal 5 leaving away from VOUT. The comparator's pair and mirror are interdigitated with dummies, and C_AZ and C2 have their top plates on A and G2. The helper's pair is split ABBA.
+
+The whole-circuit decks share `benches/whole.inc`. It runs the sequencer inside ngspice through d_cosim (Icarus) with one input and one output vector, feeds CLK through 50 Ohm and every sequencer output through 200 Ohm into its gate load, supplies VDDA through 1 Ohm with the board's decoupling, and sinks IBIAS with an NMOS mirror of its own reference. Each run ends 200 ns after DONE. The block decks include the schematics of the undrawn blocks as their fixture. The sequencer's own benches (`benches/seq_bench.sh`) drive COMP from a comparator stand-in and replay the model's COMP edges from `tests/cases/seq/`; a case that misses must be listed with its reason in `tests/seq/listed_misses`.
 
 ## Curves
 
@@ -173,9 +199,10 @@ The model in `daerc/model.py` follows one measurement through the blocks, with i
 - Resonator and drive. R_m, L_m and C_m in series are driven from rest by the square wave at DRV through R_m plus 1.5 kOhm (the board's 1 kOhm and the switches), exactly between the drive's edges, for the excitation and the hold until PHI1D falls.
 - Integrator. After the release the motional branch is closed by Z_VG, the integrator's input impedance in parallel with C_p. Its natural frequency is the root of L s^2 + (R_m + Z_VG) s + 1/C_m = 0 with Z_VG taken at the ring-down's own frequency, so the pulling is about -Im(Z_VG)/(2 omega L) and the extra damping Re(Z_VG)/(2L). The current splits between C_p and the integrator, and the integrator's transimpedance turns it into VOUT. Z_VG and the transimpedance come from an AC run of the drawn OTA, helper and bank at every code from 90 kHz to 2.2 MHz (`benches/model_integrator.sp`).
 - Release. VOUT starts at the release level that the `drift` bench measures at each code and drifts at its rate. The comparator threshold is the prime's ring-down at the end of its settle, where auto-zero stores it, plus the tap, the residual after auto-zero for the Q counts (`offset`) and the droop of C_AZ since auto-zero.
+- Start after DONE. A measurement started straight after the DONE of another primes on what is left of the last ring-down after the quiet count, which rings through R_m alone while the core sleeps. At the R_m 75 kOhm pins it reads Q as from rest (`q_error_after_done_model`); with a prime 20 us after the last release instead, the model reads Q -23%, -21% and -21% at tt, ss_cold and ff_hot (`q_error_no_quiet_pct`, the CI run of commit 3403ec4).
 - Comparator. Each crossing of the threshold is delayed by the comparator's delay at that slope, read from a run of the drawn comparator with 1 MHz sinusoids of 5 to 640 mV after the same auto-zero (`benches/model_comparator.sp`). Noise is turned into time by the slope at each crossing, from seeded draws.
 - Sequencer. The edges are counted by `daerc/reduction.py`, which applies the sequencer's edge rules and clock quantisation to M, MF, N1 and N2, and the errors are taken against the resonator's own series resonance and Q.
 
-The noise is an estimate from `.noise`, because ngspice's devices are silent in a transient run. It adds the integrator's output noise from 10 kHz at each code (`model_integrator`) and the comparator's preamp noise with its auto-zero loop closed (`benches/model_noise.sp`), which overstates the bandwidth of the open preamp that compares. At CINT = 1 the estimate is 1.58, 1.64 and 1.83 mV rms at tt, ss_cold and ff_hot (model bench, in the run at commit 0ffab1c): the comparator's 0.75, 1.16 and 0.70 mV with the integrator's 1.39, 1.16 and 1.69 mV. It misses the plan's 1 mV budget, a stretch row. The model's seeded cases carry it as jitter at each crossing, so the f and Q errors above include it.
+The noise is an estimate from `.noise`, because ngspice's devices are silent in a transient run. It adds the integrator's output noise from 10 kHz at each code (`model_integrator`) and the comparator's preamp noise with its auto-zero loop closed (`benches/model_noise.sp`), which overstates the bandwidth of the open preamp that compares. At CINT = 1 the estimate is 1.69, 1.53 and 2.01 mV rms at tt, ss_cold and ff_hot (model bench, in the CI run of commit 3403ec4): the comparator's 0.68, 0.86 and 0.66 mV with the integrator's 1.55, 1.27 and 1.89 mV, which include the held VMID's buffer noise. It misses the plan's 1 mV budget, a stretch row. The model's seeded cases carry it as jitter at each crossing, so the f and Q errors above include it.
 
-The model leaves out the comparator's charge into VMID and the integrator's large-signal behaviour. On the short case it gives 434, 500 and 399 ppm at tt, ss_cold and ff_hot, against 671, 690 and 715 ppm from the transistors with the extracted core, so the two are 237, 190 and 316 ppm apart, inside the 400 ppm of `short_model_agreement` (run at commit 0ffab1c). The model is lower at every corner; the comparator's charge into VMID, which it leaves out, is the likely cause, and it has not been traced.
+The model leaves out the comparator's charge into VMID and the integrator's large-signal behaviour. On the short case it gives 441, 474 and 398 ppm at tt, ss_cold and ff_hot, against 715, 749 and 731 ppm from the transistors with the extracted core, so the two are 274, 275 and 332 ppm apart, inside the 400 ppm of `short_model_agreement` (CI run of commit 3403ec4). The transistors split the two edges far more than the model does (rising and falling periods of -233 and +1663 ppm at tt, -1678 and +3139 ppm at ff_hot), which points at the comparator's charge into VMID and at the VMID buffer's recovery from the drive's kicks; neither is traced into the model yet.
