@@ -353,10 +353,14 @@ module tb_sequencer;
   // START is asynchronous, so it is raised between clock edges.
   int start_cycle = 0;
 
-  task automatic start_and_wait(input int limit_clocks, output bit finished);
+  task automatic pulse_start();
     #7.1 START = 1'b1;
     start_cycle = cycle;
     #200.0 START = 1'b0;
+  endtask
+
+  task automatic start_and_wait(input int limit_clocks, output bit finished);
+    pulse_start();
     finished = 1'b0;
     for (int i = 0; i < limit_clocks && !finished; i++) begin
       @(posedge CLK);
@@ -556,8 +560,7 @@ module tb_sequencer;
       DIV = bad_div;
       clocks(10);
       check(ERR, "ERR low with DIV out of range");
-      #7.1 START = 1'b1;
-      #200.0 START = 1'b0;
+      pulse_start();
       for (int k = 0; k < 3000; k++) begin
         @(negedge CLK);
         if (BUSY || PHI1 || !PHI1D || PHI2 || PHIAZ || DONE != done_before || DRV) begin
@@ -679,8 +682,7 @@ module tb_sequencer;
     EXC_LEN = 3'd2; SETTLE_LEN = 3'd2;
     DIV = 9'd50; NSEL = 1'b0; QEN = 1'b1; TMODE = 1'b0;
     clocks(4 * 50);
-    #7.1 START = 1'b1;
-    #200.0 START = 1'b0;
+    pulse_start();
     begin
       int  abort_at, prime_release, en_fall;
       repeat (2) @(posedge PHI1);
@@ -701,8 +703,7 @@ module tb_sequencer;
     SETTLE_LEN = 3'd2;
     DIV = 9'd50; NSEL = 1'b0; QEN = 1'b1; TMODE = 1'b0;
     clocks(4 * 50);
-    #7.1 START = 1'b1;
-    #200.0 START = 1'b0;
+    pulse_start();
     begin
       int  q1_release, en_fall;
       repeat (3) @(negedge PHI1D);
