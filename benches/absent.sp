@@ -1,5 +1,6 @@
 DAERC with the resonator absent, RES_P and RES_N open, whole circuit
 .param tmode=0 qen=0 nsel=0 div=50 exc_len=0 settle_len=0 cint=1
+.param max_step=1n
 .include benches/whole.inc
 
 * No resonator and no C_p. The frequency count must end with ERR high, whether the
@@ -14,7 +15,7 @@ set num_threads=1
 save comp vout vmid phi1d done err busy
 * The run ends 200 ns after DONE, so that ERR has settled; 160 us is a bound.
 stop when v(done) > 0.9
-tran 10n 160u
+tran 10n 160u 0 $&max_step_run
 let t_after = time[length(time) - 1] + 200n
 delete all
 stop when time > $&t_after

@@ -1,5 +1,6 @@
 DAERC one measurement of a resonator, whole circuit
 .param tmode=0 qen=1 nsel=1 div=50 exc_len=3 settle_len=4 cint=2
+.param max_step=1n
 .param lm=1.59 cm=15.9f rm=100k
 .include benches/whole.inc
 
@@ -26,7 +27,7 @@ save done err qv
 + n2_9 n2_8 n2_7 n2_6 n2_5 n2_4 n2_3 n2_2 n2_1 n2_0
 * The run ends 200 ns after DONE, so that ERR and the counts have settled.
 stop when v(done) > 0.9
-tran 10n $&tstop
+tran 10n $&tstop 0 $&max_step_run
 let t_after = time[length(time) - 1] + 200n
 delete all
 stop when time > $&t_after

@@ -1,5 +1,6 @@
 DAERC reference case, 1 MHz, Q 100, R_m 100 kOhm, N = 64, whole circuit
 .param tmode=0 qen=0 nsel=1 div=50 exc_len=1 settle_len=4 cint=2
+.param max_step=1n
 .include benches/whole.inc
 
 * resonator, series resonance 1/(2 pi sqrt(Lm Cm)) = 1.000974 MHz, which the control block takes from Lm and Cm
@@ -23,7 +24,7 @@ save comp vout vmid res_n phi1d done err busy vdda#branch
 * The run ends 200 ns after DONE and is read 100 ns after it, once ERR and the counts have
 * settled and inside the record; 600 us is a bound.
 stop when v(done) > 0.9
-tran 10n 600u
+tran 10n 600u 0 $&max_step_run
 let t_after = time[length(time) - 1] + 200n
 delete all
 stop when time > $&t_after

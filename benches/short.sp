@@ -1,5 +1,6 @@
 DAERC short case, 1 MHz, Q 25, R_m 400 kOhm, N = 16, whole circuit
 .param tmode=0 qen=0 nsel=0 div=50 exc_len=1 settle_len=2 cint=1
+.param max_step=1n
 .include benches/whole.inc
 
 * resonator, L and C as the reference case, R_m for Q = 25
@@ -26,7 +27,7 @@ save comp vout vmid phi1d done err
 * The run ends 200 ns after DONE and is read 100 ns after it, once ERR and the counts have
 * settled and inside the record; 230 us is a bound.
 stop when v(done) > 0.9
-tran 10n 230u
+tran 10n 230u 0 $&max_step_run
 let t_after = time[length(time) - 1] + 200n
 delete all
 stop when time > $&t_after

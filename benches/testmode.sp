@@ -1,5 +1,6 @@
 DAERC test mode, 1 MHz tone on TEST at 180 mV then 450 mV peak, N = 16, whole circuit
 .param tmode=1 qen=0 nsel=0 div=50 exc_len=0 settle_len=0 cint=1
+.param max_step=1n
 .include benches/whole.inc
 
 * No resonator: RES_P and RES_N are open, as on a tester, and C_rep stands in for C_p.
@@ -33,7 +34,7 @@ save comp vout vmid test ready done err busy
 + mf15 mf14 mf13 mf12 mf11 mf10 mf9 mf8 mf7 mf6 mf5 mf4 mf3 mf2 mf1 mf0
 + n1_9 n1_8 n1_7 n1_6 n1_5 n1_4 n1_3 n1_2 n1_1 n1_0
 + n2_9 n2_8 n2_7 n2_6 n2_5 n2_4 n2_3 n2_2 n2_1 n2_0
-tran 10n 266u
+tran 10n 266u 0 $&max_step_run
 
 let ok = 1
 let half = 0.9

@@ -14,10 +14,19 @@ Iref 0 nref 10u
 XNREF nref nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNSINK ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 50 MHz clock with 1 ns edges through the board's 50 Ohm
-Vclk clk_src 0 PULSE(0 {vdd} 5n 1n 1n 9n 20n)
-Rclk clk_src clk 50
-Cclk clk 0 5f
+* 50 MHz clock, made in the digital domain because only the sequencer reads it. An analog
+* clock source would cut the analog step at each of its corners. The NAND oscillates with twice
+* its 10 ns delay once its enable rises at 5.5 ns, after its output has settled at 1, so its
+* edges fall at 15.5 ns and rise at 25.5 ns, every 20 ns, the mid-points of a board clock's 1 ns
+* edges (PULSE 5n 1n 1n 9n 20n).
+Vclk_en clk_en_src 0 PWL(0 0 5.4n 0 5.401n {vdd})
+Aclk_en [clk_en_src] [d_clk_en] clk_en_adc
+.model clk_en_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.099n fall_delay=0.099n
+Aclk [d_clk_en d_clk] d_clk clk_nand
+.model clk_nand d_nand rise_delay=10n fall_delay=10n input_load=0
+
+* largest analog step, which each deck sets from its convergence run
+.csparam max_step_run={max_step}
 
 * reset and chip enable, EN also into the sequencer
 Vrst rst_src 0 PWL(0 0 100n 0 102n {vdd})
@@ -72,11 +81,11 @@ Vcint0 cint0_src 0 {vdd * pinbit(cint, 0)}
 Rcint0 cint0_src cint0 1k
 
 * sequencer inputs
-Aseq_in [clk rst_n en start tmode qen nsel
+Aseq_in [rst_n en start tmode qen nsel
 + div8 div7 div6 div5 div4 div3 div2 div1 div0
 + exc2 exc1 exc0 settle2 settle1 settle0
 + sck comp]
-+ [d_clk d_rst_n d_en d_start d_tmode d_qen d_nsel
++ [d_rst_n d_en d_start d_tmode d_qen d_nsel
 + d_div8 d_div7 d_div6 d_div5 d_div4 d_div3 d_div2 d_div1 d_div0
 + d_exc2 d_exc1 d_exc0 d_settle2 d_settle1 d_settle0
 + d_sck d_comp] seq_in

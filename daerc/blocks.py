@@ -23,7 +23,8 @@ def subckt_names(text):
 
 def expand(lines, defined):
     """Deck lines with the project's includes resolved: a cell that the netlist defines is
-    dropped, a bench fixture is inlined and any other file is included by its full path."""
+    dropped and every other project file is inlined, so that the run reads nothing from the
+    project tree once it has started."""
     out = []
     for line in lines:
         match = re.match(r"^\s*\.include\s+(\S+)", line, re.I)
@@ -36,19 +37,32 @@ def expand(lines, defined):
         names = subckt_names(text)
         if names and names <= defined:
             continue
-        if path.parent == ROOT / "benches":
+        if ROOT in path.parents:
             out.extend(expand(text.splitlines(), defined))
         else:
             out.append(f".include {path}")
     return out
 
 
-def compose(text, header, netlist):
+def localise(text, work):
+    """Copies every project file that a deck line still names (the sequencer's image, the count
+    reader) into the work folder and points the line at the copy."""
+    def copy(match):
+        source = Path(match.group(0))
+        if not source.is_file():
+            raise ModelError(f"{source} is missing; run make build")
+        target = Path(work) / source.name
+        target.write_bytes(source.read_bytes())
+        return f"./{source.name}"
+    return re.sub(rf"{re.escape(str(ROOT))}/[\w./-]+", copy, text)
+
+
+def compose(text, header, netlist, work="."):
     """A deck with signoff's header and netlist in place of its own cells."""
     lines = text.splitlines()
     defined = subckt_names(Path(netlist).read_text())
     body = expand(lines[1:], defined)
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
+    return localise("\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n", work)
 
 
 def simulate(deck, work, env=os.environ):
@@ -56,11 +70,20 @@ def simulate(deck, work, env=os.environ):
     return simulate_text((ROOT / "benches" / f"{deck}.sp").read_text(), deck, work, env)
 
 
-def simulate_text(deck_text, deck, work, env=os.environ):
+def prepare(deck_text, deck, work, env=os.environ):
+    """Writes the run's deck, with every input it reads copied into the work folder."""
     work = Path(work)
-    text = compose(deck_text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     path = work / f"{deck}_run.sp"
-    path.write_text(text)
+    path.write_text(compose(deck_text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], work))
+    return path
+
+
+def simulate_text(deck_text, deck, work, env=os.environ):
+    return run_prepared(prepare(deck_text, deck, work, env), deck)
+
+
+def run_prepared(path, deck):
+    work = path.parent
     result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (work / f"{deck}_run.log").write_text(output)
@@ -143,8 +166,9 @@ def read_drift(text):
 
 def run_all(work, env=os.environ, jobs=1):
     """Simulates every block deck in `work` and returns the model's parameters."""
+    paths = [prepare((ROOT / "benches" / f"{deck}.sp").read_text(), deck, work, env) for deck in DECKS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        outputs = dict(zip(DECKS, pool.map(lambda deck: simulate(deck, work, env), DECKS)))
+        outputs = dict(zip(DECKS, pool.map(run_prepared, paths, DECKS)))
     return read_outputs(outputs, float(env["SIGNOFF_VDD"]))
 
 

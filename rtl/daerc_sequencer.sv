@@ -450,6 +450,7 @@ module daerc_sequencer (
       // PHI1 drops with the abort, on the clock that restarts the quiet count.
       if (abort) begin
         PHI1     <= 1'b0;
+        clamp    <= 1'b1;
         meas_err <= 1'b1;
         state    <= S_FINISH;
       end else begin
@@ -644,19 +645,23 @@ module daerc_sequencer (
             end
           end
 
+          // The core sleeps only once it is clamped again (PHI2 low, PHI1D high), so that
+          // an abort or the end of the test mode never powers it down while released.
           S_FINISH: begin
             clamp  <= 1'b1;
             PHI1   <= 1'b0;
             PHIAZ  <= 1'b0;
             PHIAZ2 <= 1'b0;
             TAP    <= 2'd0;
-            AON    <= 1'b0;
-            HOLD   <= 1'b0;
-            BUSY   <= 1'b0;
-            READY  <= 1'b0;
-            DONE   <= 1'b1;
-            QV     <= !meas_err && (qen_run || tmode_run) && N2 >= 10'd2;
-            state  <= S_IDLE;
+            if (PHI1D && !PHI2) begin
+              AON   <= 1'b0;
+              HOLD  <= 1'b0;
+              BUSY  <= 1'b0;
+              READY <= 1'b0;
+              DONE  <= 1'b1;
+              QV    <= !meas_err && (qen_run || tmode_run) && N2 >= 10'd2;
+              state <= S_IDLE;
+            end
           end
 
           default: state <= S_IDLE;

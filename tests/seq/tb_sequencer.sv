@@ -283,6 +283,7 @@ module tb_sequencer;
       if (!AON && p_aon) begin
         t_aon_fall = cycle;
         check(DONE && !p_done, "AON fell off DONE's rising edge");
+        check(p_phi1d && !p_phi2, "AON fell while the core was released");
       end
       if (HOLD && !p_hold) begin
         t_hold_rise = cycle;
@@ -453,7 +454,8 @@ module tb_sequencer;
     en_fall = cycle;
     wait_done(100, finished);
     check(finished, "DONE never rose after EN fell");
-    check(t_done_rise - en_fall <= 6, $sformatf("DONE %0d clocks after EN fell", t_done_rise - en_fall));
+    // two of these clocks clamp the core (PHI2 falls, PHI1D rises) before it sleeps
+    check(t_done_rise - en_fall <= 8, $sformatf("DONE %0d clocks after EN fell", t_done_rise - en_fall));
     clocks(2);
   endtask
 
@@ -714,6 +716,62 @@ module tb_sequencer;
       restart_after_abort(q1_release, "the N1 release");
     end
     SETTLE_LEN = 3'd0;
+    end_case();
+
+    // RST_N in the frequency step's excitation. A reset clears the quiet count, so the
+    // datasheet asks for 16 x 2^SETTLE_LEN drive periods from the reset to the next START.
+    begin_case("reset_in_excitation");
+    EXC_LEN = 3'd2; SETTLE_LEN = 3'd2;
+    DIV = 9'd50; NSEL = 1'b0; QEN = 1'b1; TMODE = 1'b0;
+    clocks(4 * 50);
+    pulse_start();
+    begin
+      int reset_at;
+      repeat (2) @(posedge PHI1);
+      clocks(10 * 50);
+      // the divider restarts at the reset, so its first period is not checked
+      monitor_on = 1'b0;
+      #4.0 RST_N = 1'b0;
+      reset_at = cycle;
+      #30.0 RST_N = 1'b1;
+      check(!PHI1 && !AON && !BUSY, "PHI1, AON or BUSY high after the reset");
+      @(negedge DRV);
+      @(posedge CLK);
+      t_drv_rise = -1;
+      monitor_on = 1'b1;
+      clocks((16 << 2) * 50);
+      next_measurement();
+      measure_checks(50, 0, 1, 0, 40, 10, 0);
+      check(t_first_phi1 - reset_at >= (16 << 2) * 50,
+            $sformatf("prime's PHI1 %0d clocks after the reset stopped the drive, quiet count %0d clocks",
+                      t_first_phi1 - reset_at, (16 << 2) * 50));
+    end
+    EXC_LEN = 3'd0; SETTLE_LEN = 3'd0;
+    end_case();
+
+    // EN dropped at the end of the test mode's N2 count: AON falls only once the core is clamped
+    begin_case("en_drop_in_test_count");
+    begin
+      int en_fall;
+      DIV = 9'd50; NSEL = 1'b1; QEN = 1'b0; TMODE = 1'b1;
+      comp_kind = KIND_TONE;
+      period_ns = 1000.0; high_ns = 500.0;
+      tone_pass = '{1'b1, 1'b1, 1'b1};
+      tone_delay_ns = 20000.0;
+      t_drv_rise = -1;
+      clocks(200);
+      pulse_start();
+      wait (TAP == 2'd2);
+      clocks(2 * 50 + 5 * 50);
+      check(PHI2 && !PHI1D, "the N2 count of the test mode is not released");
+      drop_en(en_fall);
+      check(ERR && !AON, "ERR low or AON high after the abort");
+      TMODE = 1'b0;
+      comp_kind = KIND_RING;
+      period_ns = 1000.0 / 1.000974; high_ns = period_ns / 2.0;
+      #4.0 EN = 1'b1;
+      clocks(3);
+    end
     end_case();
 
     // START while EN is low, and a START whose edge comes before EN rises, are ignored
