@@ -10,6 +10,7 @@ include mk/seq.mk
 include mk/layout.mk
 include mk/crossings.mk
 include mk/flow.mk
+include mk/convergence.mk
 
 build: seq layout
 

@@ -16,12 +16,26 @@ DECK_FIGURES = ("period_error_ppm", "rise_period_error_ppm", "fall_period_error_
                 "m_count", "mf_count", "release_level_mv")
 
 
+def deck_text():
+    """The short deck, or another given on the command line (the convergence run's clock
+    comparison), with the maximum step that `--at max_step=` sets."""
+    path = Path(sys.argv[1]) if len(sys.argv) > 1 else blocks.ROOT / "benches" / "short.sp"
+    text = path.read_text()
+    step = os.environ.get("SIGNOFF_MAX_STEP")
+    if step is not None:
+        text, count = re.subn(r"^\.param max_step=\S+$", f".param max_step={step}", text, flags=re.M)
+        if count != 1:
+            sys.exit(f"short: {path} has {count} max_step lines")
+    return text
+
+
 def main():
     work = os.environ["SIGNOFF_DIR"]
+    text = deck_text()
 
     # the whole circuit takes minutes, so the block runs go beside it
     with ThreadPoolExecutor(max_workers=2) as pool:
-        circuit = pool.submit(blocks.simulate, "short", work)
+        circuit = pool.submit(blocks.simulate_text, text, "short", work)
         parameters = pool.submit(blocks.run_all, work)
         try:
             text = circuit.result()

@@ -52,15 +52,18 @@ let period_s = 2 * pi * sqrt(@lm[inductance] * @cm[capacitance])
 let t_read = tend
 source $ROOT/benches/read_counts.ctl
 
-* comparator edges over 16 rising and 16 falling periods, each from its first edge 2 us after the
-* frequency release, as the sequencer counts them; the core sleeps from DONE on, so no window
-* may reach past the sequencer's
+* comparator edges over 16 rising and 16 falling periods, each window from the clock edge on
+* which the sequencer starts its counts. PHI1D falls on clock edge k0 (clock rising edges at
+* 25.5 ns + k 20 ns), and the first edge counted is the first one that the synchroniser samples
+* on edge k0 + 100 or later, so it must reach d_comp, 0.1 ns behind COMP, after edge k0 + 99.
+* The core sleeps from DONE on, so no window may reach past the sequencer's.
 let t_rel = -1
 meas tran t_rel WHEN v(phi1d)=half FALL=2
 if t_rel < 0
   let ok = 0
 end
-let t_from = t_rel + 2u
+let clock_edge = floor((t_rel - 5.5n) / 20n)
+let t_from = 5.5n + (clock_edge + 99) * 20n - 0.1n
 let r0 = -1
 let r16 = -1
 let f0 = -1
