@@ -163,8 +163,9 @@ def converge(deck, corner, first, bounds, pool):
     chosen = None
     while index + 1 < len(STEPS):
         coarse_step, fine_step = STEPS[index], STEPS[index + 1]
-        if index + 2 < len(STEPS) and (STEPS[index + 2], "digital") not in results:
-            results[(STEPS[index + 2], "digital")] = pool.submit(run, deck, "digital", STEPS[index + 2], corner)
+        for step in STEPS[index:index + 3]:
+            if (step, "digital") not in results:
+                results[(step, "digital")] = pool.submit(run, deck, "digital", step, corner)
         coarse, coarse_wall, coarse_cpu = result(coarse_step)
         fine, fine_wall, fine_cpu = result(fine_step)
         report.append(f"{coarse_step} against {fine_step} (CPU {coarse_cpu:.0f} s and {fine_cpu:.0f} s, "

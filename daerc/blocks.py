@@ -47,12 +47,15 @@ def expand(lines, defined):
 def localise(text, work):
     """Copies every project file that a deck line still names (the sequencer's image, the count
     reader) into the work folder and points the line at the copy."""
+    work = Path(work).resolve()
+
     def copy(match):
         source = Path(match.group(0))
         if not source.is_file():
             raise ModelError(f"{source} is missing; run make build")
-        target = Path(work) / source.name
-        target.write_bytes(source.read_bytes())
+        # signoff's header and netlist are in the work folder already
+        if source.resolve().parent != work:
+            (work / source.name).write_bytes(source.read_bytes())
         return f"./{source.name}"
     return re.sub(rf"{re.escape(str(ROOT))}/[\w./-]+", copy, text)
 

@@ -45,6 +45,8 @@ The analog core is asleep between measurements. START (with EN high) raises the 
 
 The resonator still rings when DONE rises. The sequencer therefore counts 16 x 2^SETTLE_LEN drive periods from the last release, with the analog asleep, and the next excitation waits for that count. A START that comes during it is accepted and the wake runs beside it, so a new measurement may be started as soon as DONE rises. The same quiet count follows an ERR and an EN abort.
 
+To abort a measurement, take EN low. The sequencer then clamps the integrator (PHI2 falls and PHI1D rises, two clocks), raises ERR and DONE, puts the core to sleep and starts the same quiet count from the abort, so the next START is safe at once. RST_N clears the quiet count with everything else, because a quiet count at every reset would also hold the first START after power-up for up to 2048 drive periods. After an RST_N during a measurement the board must therefore wait 16 x 2^SETTLE_LEN drive periods of the settings that were running before it raises START again (the sequencer bench's `reset_in_excitation` case shows the prime after that wait). AON falls only once PHI2 is low and PHI1D high, so the core never sleeps while it is released.
+
 A measurement with Q takes WAKE plus about 4 T_step less one settle, and 2 T_step less one settle without. For the reference resonator (1 MHz, Q 100, R_m 100 kOhm) at the pins of the next section, T_step is 385 us, and a measurement with Q takes about 1.33 ms.
 
 ERR is raised, and no frequency may be taken, when a half period falls outside DIV/2 +- DIV/4 clocks, a period outside DIV +- DIV/4, no edge comes within 4 drive periods of the start of a count window, or a count does not end within 2(N + 4) drive periods. An absent resonator, an oscillating loop or noise therefore ends in ERR.
