@@ -13,6 +13,8 @@ SIGNS = (
     "Event queue overflow",
     "mismatched XSPICE/co-simulator",
     "d_cosim failed to load",
+    # Icarus's own shim, when ngspice takes back a step that the co-simulator has run
+    "time reversal",
 )
 
 

@@ -22,6 +22,17 @@ COUNT_FLOOR = 0.02
 SWING_MARGIN = 0.25
 RELEASE_LEVEL_MAX = 0.14
 
+# Q rule: the second period against T200 at the highest supply and MIM capacitance
+VDDA_MAX = 1.98
+OTA_MARGIN = 0.10
+# T200 - VMID, worst of 20 fixed-seed samples of the taps bench at ff_hot. The string's
+# ratio alone gives VDDA_MAX / 9 = 220.0 mV, and mismatch adds up to 2.6 mV.
+TAP_200_HIGHEST = 0.2226
+# sky130 cap_mim_m3_1 is sw_cap_mim_ca (w + dw)(l + dw). parameters_cap_high.spice raises ca
+# from 2.0 to 2.23 fF/um2 and dw from 0.15 to 0.245 um, so the 8.51 um unit goes from 150.0 to
+# 170.9 fF, +14.0%, of which the edge growth is 2.2% beside the area's 11.5%.
+CINT_HIGH_FACTOR = 2.23 * (8.51 + 0.245) ** 2 / (2.0 * (8.51 + 0.15) ** 2)
+
 # ranges the IP reads
 F_RANGE = (0.1e6, 2e6)
 Q_RANGE = (50, 600)
@@ -501,11 +512,25 @@ def choose_pins(res, f_expected=None, qen=1):
         raise ModelError(f"the ring-down stays above {COUNT_FLOOR * 1e3:.0f} mV for {usable:.0f} periods "
                          "only, fewer than the 20 that N = 16 needs; a larger Q or a smaller R_m is needed")
     if qen and not q_readable(ring, res):
-        raise ModelError(f"the ring-down of {ring.amplitude * 1e3:.0f} mV does not pass the 200 mV tap "
-                         "twice, so Q cannot be read; set QEN low, or move DIV closer to the resonance")
+        raise ModelError(f"at the kit's high MIM capacitance the ring-down's second period is "
+                         f"{second_period_high_mim(ring, res) * 1e3:.0f} mV, below {q_rule_level() * 1e3:.0f} mV "
+                         f"(the 200 mV tap at {VDDA_MAX} V, {TAP_200_HIGHEST * 1e3:.1f} mV, with "
+                         f"{OTA_MARGIN:.0%} for the OTA), so Q cannot be read; set QEN low to read the frequency alone")
     return replace(pins, nsel=nsel)
 
 
+def second_period_high_mim(ring, res):
+    """Ring-down amplitude one period after the release, with C_int at the high cap corner."""
+    return ring.amplitude * math.exp(-2 * math.pi / res.q) / CINT_HIGH_FACTOR
+
+
+def q_rule_level():
+    return (1 + OTA_MARGIN) * TAP_200_HIGHEST
+
+
 def q_readable(ring, res):
-    """Two periods above the 200 mV tap at the lowest supply, with 25% for C_int and the OTA."""
-    return ring.amplitude * math.exp(-2 * math.pi / res.q) >= 1.25 * VDDA_MIN / 9
+    """Two periods above T200 at the highest supply and MIM capacitance, with 10% for the OTA.
+
+    `ring` is the ideal integrator's ring-down at nominal C_int, which scales as 1 / C_int.
+    """
+    return second_period_high_mim(ring, res) >= q_rule_level()

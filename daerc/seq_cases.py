@@ -265,13 +265,14 @@ def cases():
     found = []
 
     # f over the DIV range
-    for div, offset, q, seed in ((25, -0.002, 100, 11), (50, 0.001, 100, 12), (125, 0.0015, 150, 13),
+    # each case keeps QEN under the Q rule at the highest supply and MIM capacitance
+    for div, offset, q, seed in ((25, -0.0015, 100, 11), (50, 0.001, 100, 12), (125, 0.0015, 150, 13),
                                  (250, -0.0005, 200, 14), (500, 0.0012, 100, 15)):
         res = resonator(div, offset, q)
         found.append(ring_case(f"f_div{div}", res, datasheet(res, div), seed=seed))
 
     # Q over its range
-    for q, rm, seed in ((51, 100e3, 21), (100, 100e3, 22), (300, 100e3, 23), (600, 120e3, 24)):
+    for q, rm, seed in ((51, 100e3, 21), (100, 100e3, 22), (300, 100e3, 23), (600, 110e3, 24)):
         res = resonator(50, 0.0008, q, rm)
         found.append(ring_case(f"q{q}", res, datasheet(res, 50), seed=seed))
 

@@ -25,6 +25,11 @@ def test_each_warning_line_counts_once():
     assert count_warnings(LATE) == 3
 
 
+def test_time_reversal_of_the_icarus_shim_counts():
+    log = CLEAN + "Error: time reversal (7.0585499e-05->7.05847938e-05) in Icarus Shim VPI!\n"
+    assert count_warnings(log) == 1
+
+
 def test_printed_figure(tmp_path, capsys):
     (tmp_path / "run.log").write_text(LATE)
     main(tmp_path)

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 from dataclasses import replace
 from pathlib import Path
@@ -146,6 +147,46 @@ def test_chosen_code_keeps_the_swing():
             # one code lower would leave the swing, or the excitation was shortened for it
             lower = model.ring_down(res, replace(pins, cint=pins.code - 1), model.ideal_blocks())
             assert model.RELEASE_LEVEL_MAX + model.peak_excursion(lower) > model.swing()
+
+
+def mim_parameters(corner):
+    text = (Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous"
+            / f"parameters_cap_{corner}.spice").read_text()
+    values = {}
+    for name in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        base, step = re.search(rf"^\.param {name} = \{{([-0-9.e]+)\+corner_factor\*([-0-9.e]+)\}}", text, re.M).groups()
+        values[name] = float(base) + float(step)
+    return values
+
+
+def test_high_mim_factor_is_the_kits():
+    unit = 8.51
+    capacitance = {}
+    for corner in ("nom", "high"):
+        values = mim_parameters(corner)
+        capacitance[corner] = values["sw_cap_mim_ca"] * (unit + values["sw_cap_mim_dw"] * 1e6) ** 2
+    assert capacitance["nom"] == pytest.approx(0.150e-12, rel=1e-3)
+    assert capacitance["high"] / capacitance["nom"] == pytest.approx(model.CINT_HIGH_FACTOR, rel=1e-6)
+
+
+def test_reference_case_keeps_qen():
+    pins = model.choose_pins(REFERENCE)
+    assert pins.qen == 1
+    ring = model.ring_down(REFERENCE, pins, model.ideal_blocks())
+    # 288.7 mV nominal and 253.3 mV at high MIM, 13.8% above T200 at 1.98 V
+    assert model.second_period_high_mim(ring, REFERENCE) / model.TAP_200_HIGHEST == pytest.approx(1.138, abs=0.002)
+
+
+def test_q_rule_takes_high_mim_at_the_highest_supply():
+    # 1 MHz, Q 100, 257 kOhm: the second period is 230 mV at nominal C_int, which a rule
+    # taken at 1.62 V (225 mV with 25%) passes, and 202 mV at high MIM, below T200 at 1.98 V
+    res = model.Resonator.from_fq(1e6, 100, 257e3)
+    pins = model.choose_pins(res, qen=0)
+    ring = model.ring_down(res, pins, model.ideal_blocks())
+    assert ring.amplitude * math.exp(-2 * math.pi / res.q) == pytest.approx(0.230, abs=0.5e-3)
+    assert model.second_period_high_mim(ring, res) < model.TAP_200_HIGHEST
+    with pytest.raises(model.ModelError, match="set QEN low"):
+        model.choose_pins(res)
 
 
 # Block-run output

@@ -11,3 +11,9 @@ The .noise estimate at CINT = 1 is 1.58, 1.64 and 1.83 mV rms at tt, ss_cold and
 ## Model against transistors on the short case
 
 The model's short-case period error is 434, 500 and 399 ppm at tt, ss_cold and ff_hot against 671, 690 and 715 ppm from the extracted core (run at 0ffab1c), so it is low by 190 to 316 ppm, inside the 400 ppm row. The model leaves out the comparator's switch charge into VMID, which the comparator's failure note names as one cause of the extracted short-case error; that is the likely cause of the gap, and it has not been traced.
+
+## Q pin rule at the wrong supply and capacitance
+
+The Q rule compared the ring-down one period after the release with 1.25 x 1.62 V / 9 = 225 mV, the tap at the lowest supply with 25% for C_int and the OTA. T200 is a fraction of VDDA, though, and sits 220.0 to 222.6 mV above VMID at 1.98 V (ff_hot, 20 samples), so the 25% was nearly all spent on the supply. A resonator at 1 MHz, Q 100 and 257 kOhm reaches 230 mV at nominal C_int and was given QEN, but at the kit's high MIM capacitance it reaches only 202 mV, below the tap, and N2 would stay under 2. The rule now divides the ideal ring-down by the high MIM factor and compares it with 222.6 mV plus 10% for the OTA, which needs 279 mV at nominal C_int.
+
+We took the factor from the kit rather than from the 11.5% that was quoted. parameters_cap_high.spice raises both the area term (+11.5%) and the edge growth dw (0.15 to 0.245 um), so the 8.51 um unit goes from 150.0 to 170.9 fF, +14.0%. The extracted bank reads +13.4% (cint_bank, 0.1577 pF at tt against 0.1789 pF at ss_cold, code 1). The reference case still keeps QEN with 13.8% above the tap (288.7 mV nominal, 253.3 mV at high MIM). Two sequencer replay cases lose QEN under the new rule, f_div25 and q600 (243.8 and 231.9 mV at high MIM against 244.9 mV), so the case generator stops on them until those cases are moved or run with QEN low.

@@ -26,3 +26,15 @@ Once DONE came at the end of the last count, without the trailing settle, the sh
 
 ## Results read at the record's last point
 The whole-circuit decks stop 200 ns after DONE (`stop when`, then `resume` to a second stop). At ff_hot the second stop fell exactly on the breakpoint it set, so the last point of the record was the time at which ERR was read, and `meas ... AT` failed there. The decks now read ERR and the counts 100 ns after DONE, inside the record.
+
+## Short case: the VOUT period against the model's crossings at ff_hot
+At ff_hot the model's short-case error (398 ppm, of which 175 ppm is the ring-down's own crossings and the rest the comparator's delay drift) sits 314 ppm below the transistors' 712 ppm, against the 400 ppm agreement row. The short deck was run once more at ff_hot with the waveforms written out (digital clock, 1 ns step, commit 2ffbe32, bias, thresholds and front end as schematics), and the counting windows were read from them as the sequencer takes them.
+
+| Reading of the same run | Rising | Falling | Mean (ppm) |
+|---|---|---|---|
+| COMP edges | -1758 | +3184 | 713 |
+| An ideal comparator on VOUT at the level stored at auto-zero | -141 | +1022 | 440 |
+| The same, with 22 x (VMID - VMID at auto-zero) taken off VOUT | +453 | +290 | 372 |
+| A damped sinusoid fitted to that VOUT over the 16 periods | | | 247 (Q 24.66) |
+
+The comparator adds 273 ppm to VOUT's own crossings in the circuit against the model's 223 ppm, so only about 50 ppm of the gap is the comparator. Of the 265 ppm between VOUT and the model's crossings, about 70 ppm and nearly all of the rise and fall split come from VMID. Each rising COMP edge leaves VMID about 0.33 mV high 300 ns later (0.04 mV after a falling edge), and the integrator carries that to VOUT about 22 times at code 1, so the next crossing moves. The fitted ring-down itself is 247 ppm (205.6 ppm of damping at its fitted Q and about 41 ppm of pulling), and the 125 ppm between the fit and the crossings is most likely a chirp early in the window, while the integrator still settles from the release. The model carries neither the comparator's kick into VMID nor that chirp, which is why its crossings read low. The model change belongs with the model's figures; this note records the split.
