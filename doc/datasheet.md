@@ -60,9 +60,9 @@ The pins follow from the resonator's expected frequency, Q and R_m by these rule
 3. EXC_LEN starts at the smallest code whose excitation is at least 3 time constants.
 4. C_int is the code that gives the largest ring-down whose peak stays within 0.56 V of VMID at 1.62 V, with 140 mV of that allowed for the release level (the largest release level with the OTA's 3 sigma offset, at code 1). VMID sits at 0.44 VDDA, where the OTA keeps 40 dB of gain at 1 MHz over that whole swing at the slow, cold corner (`ota_gain_at_swing`). Where no code keeps the peak inside, EXC_LEN is shortened until one does.
 5. NSEL is high (N = 64) when the ring-down stays above 20 mV for 68 periods, and low (N = 16) when it does so for 20. A ring-down that does not last 20 periods cannot be read.
-6. QEN may be high when the ring-down passes the 200 mV tap for two periods with 25% to spare. Otherwise Q is not read.
+6. QEN may be high when the ring-down is still 10% above the 200 mV tap one period after the release, with C_int at the kit's high MIM capacitance and the tap at the highest supply. The 10% is for the OTA's finite gain. At the high cap corner the 0.15 pF unit is 14.0% above nominal, and the ring-down scales as 1/C_int. At 1.98 V T200 sits up to 222.6 mV above VMID (ff_hot, 20 mismatch samples). With nominal C_int the ring-down must therefore be at least 279 mV one period after the release. Otherwise Q is not read.
 
-At 1 MHz and Q 100 the rules give the following. Q is read up to 200 kOhm of this sweep, and not from 300 kOhm on.
+At 1 MHz and Q 100 the rules give the following. Q is read up to 200 kOhm of this sweep, and not from 300 kOhm on. The edge lies near 211 kOhm, where the ideal integrator's ring-down is 279.8 mV one period after the release.
 
 | R_m | C_int code | EXC_LEN | SETTLE_LEN | N | ring-down | Q read |
 |---|---|---|---|---|---|---|
@@ -75,7 +75,7 @@ At 1 MHz and Q 100 the rules give the following. Q is read up to 200 kOhm of thi
 | 400 kOhm | 1 | 3 | 4 | 16 | 150.4 mV | no |
 | 500 kOhm | 1 | 3 | 4 | 16 | 120.4 mV | no |
 
-The ring-down is the model's amplitude at the frequency release at tt, from the model bench's R_m sweep in the CI run of commit 3403ec4; the pins do not depend on the corner, because the rules take the lowest supply. The table is printed by `python3 doc/tables.py` from that run's folder.
+The ring-down is the model's amplitude at the frequency release at tt, from the model bench's R_m sweep in the CI run of commit 3403ec4; the pins do not depend on the corner, because the swing rule takes the lowest supply and the Q rule the highest supply and MIM capacitance. The table is printed by `python3 doc/tables.py` from that run's folder, and a model run at tt with this Q rule prints the same table.
 
 For example, `make measure F=1.2e6 Q=150 RM=200e3 CORNER=ss_cold` picks DIV 42, N = 64, EXC_LEN 2, SETTLE_LEN 5 and CINT 1. The drive is then 0.8% below the resonance, 1.2 times the resonator's bandwidth, and the ring-down of about 130 mV does not pass the 200 mV tap twice, so the command says that Q is not read and gives the frequency alone. `make measure ... SIM=transistors` runs the same case on the whole circuit instead of the model (minutes for each ring-down).
 
