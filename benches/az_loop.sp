@@ -31,7 +31,7 @@ raz2 az2_src phiaz2 1k
 
 * az_loop.py supplies daerc_comparator_probed, the cell with a 0 V source in series with
 * the gates of XM2 (vprobe_az, A side first) and XMN1 (vprobe_cs, G2 side first)
-xcmp vdda vssa ib_cmp vin vth vmid phiaz phiaz2 comp daerc_comparator_probed
+xcmp vdda vssa ib_cmp vdda vin vth vmid phiaz phiaz2 comp daerc_comparator_probed
 ccomp comp 0 5f
 
 * current probes into the driven nodes

@@ -20,7 +20,7 @@ rin_s2000 vsrc_s2000 vin_s2000 2k
 cin_s2000 vin_s2000 0 0.3p
 raz_s2000 az_src phiaz_s2000 1k
 raz2_s2000 az2_src phiaz2_s2000 1k
-x_s2000 vdda 0 ib_s2000 vin_s2000 vth_s2000 vmid_s2000 phiaz_s2000 phiaz2_s2000 comp_s2000 daerc_comparator
+x_s2000 vdda 0 ib_s2000 vdda vin_s2000 vth_s2000 vmid_s2000 phiaz_s2000 phiaz2_s2000 comp_s2000 daerc_comparator
 cc_s2000 comp_s2000 0 5f
 
 * 0.7 V/us: step 50 mV below the stored level at 4.5 us, ramp through it from 5 us
@@ -34,7 +34,7 @@ rin_s700 vsrc_s700 vin_s700 2k
 cin_s700 vin_s700 0 0.3p
 raz_s700 az_src phiaz_s700 1k
 raz2_s700 az2_src phiaz2_s700 1k
-x_s700 vdda 0 ib_s700 vin_s700 vth_s700 vmid_s700 phiaz_s700 phiaz2_s700 comp_s700 daerc_comparator
+x_s700 vdda 0 ib_s700 vdda vin_s700 vth_s700 vmid_s700 phiaz_s700 phiaz2_s700 comp_s700 daerc_comparator
 cc_s700 comp_s700 0 5f
 
 * 0.09 V/us: step 50 mV below the stored level at 4.5 us, ramp through it from 5 us
@@ -48,7 +48,7 @@ rin_s90 vsrc_s90 vin_s90 2k
 cin_s90 vin_s90 0 0.3p
 raz_s90 az_src phiaz_s90 1k
 raz2_s90 az2_src phiaz2_s90 1k
-x_s90 vdda 0 ib_s90 vin_s90 vth_s90 vmid_s90 phiaz_s90 phiaz2_s90 comp_s90 daerc_comparator
+x_s90 vdda 0 ib_s90 vdda vin_s90 vth_s90 vmid_s90 phiaz_s90 phiaz2_s90 comp_s90 daerc_comparator
 cc_s90 comp_s90 0 5f
 
 * 0.03 V/us: step 50 mV below the stored level at 4.5 us, ramp through it from 5 us
@@ -62,7 +62,7 @@ rin_s30 vsrc_s30 vin_s30 2k
 cin_s30 vin_s30 0 0.3p
 raz_s30 az_src phiaz_s30 1k
 raz2_s30 az2_src phiaz2_s30 1k
-x_s30 vdda 0 ib_s30 vin_s30 vth_s30 vmid_s30 phiaz_s30 phiaz2_s30 comp_s30 daerc_comparator
+x_s30 vdda 0 ib_s30 vdda vin_s30 vth_s30 vmid_s30 phiaz_s30 phiaz2_s30 comp_s30 daerc_comparator
 cc_s30 comp_s30 0 5f
 
 .save v(vdda) v(vin_s2000) v(comp_s2000) v(vin_s700) v(comp_s700) v(vin_s90) v(comp_s90) v(vin_s30) v(comp_s30)

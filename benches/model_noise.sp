@@ -31,7 +31,7 @@ raz az_src phiaz 1k
 vaz2 az2_src 0 {vdd}
 raz2 az2_src phiaz2 1k
 
-xcmp vdda vssa ib_cmp vin vth vmid phiaz phiaz2 comp daerc_comparator
+xcmp vdda vssa ib_cmp vdda vin vth vmid phiaz phiaz2 comp daerc_comparator
 ccomp comp 0 5f
 
 .control

@@ -49,7 +49,7 @@ raz az_src phiaz 1k
 vaz2 az2_src 0 pwl(0 0 1u 0 1.001u {vdd} 3.64u {vdd} 3.641u 0)
 raz2 az2_src phiaz2 1k
 
-xcmp vdda vssa ib_cmp vin vth vmid phiaz phiaz2 comp daerc_comparator
+xcmp vdda vssa ib_cmp vdda vin vth vmid phiaz phiaz2 comp daerc_comparator
 * sequencer input
 ccomp comp 0 5f
 

@@ -11,8 +11,10 @@ XNREF nref nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8
 XNSINK ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * AON falls from the idle state at 20 us, as it does after DONE, so that every floating
-* node starts from its working level rather than from an operating point solved asleep
-Vaon aon_src 0 pwl(0 {vdd} 20u {vdd} 20.0005u 0)
+* node starts from its working level rather than from an operating point solved asleep.
+* The sleep lasts 50 ms: a floating node of the comparator took 9 ms to flip COMP at ff_hot.
+.param t_aon = 20u
+Vaon aon_src 0 pwl(0 {vdd} {t_aon} {vdd} {t_aon+0.5n} 0)
 Raon aon_src aon 200
 Cw_aon aon 0 10f
 
@@ -51,17 +53,33 @@ Ccomp comp vssa 5f
 
 .control
 set num_threads=1
-save vsup#branch aon vmid vout comp ibias
-tran 100n 600u 0 1u
+save vsup vsup#branch aon vmid vout comp xcore.xcmp.a xcore.xcmp.g2 xcore.xcmp.d2 xcore.xcmp.d3
+tran 100n 50.02m 0 5u
 
-* Two windows after AON falls: the figure counts only once they agree.
+let t_aon = 20u
+let t_end = 50.02m
+let half = 0.5*v(vsup)[0]
+let supply_ua = -1e6*i(vsup)
+
+* COMP edges from 1 us after AON falls, where a forced level has had its one edge
+let n = length(time)
+let above = v(comp) gt half
+let counted = time gt (t_aon + 1u)
+let change = above[1,n-1] - above[0,n-2]
+let edges_in = change*change*counted[1,n-1]
+let comp_edges = mean(edges_in)*length(edges_in)
+echo "comp_edges_asleep = $&comp_edges"
+
+* worst VDDA current once the core has wound down, against the level after the sleep
 let early = 0
 let late = 0
-meas tran early avg i(vsup) from=400u to=500u
-meas tran late avg i(vsup) from=500u to=600u
+let peak = 0
+meas tran peak max supply_ua from=1m to=t_end
+meas tran early avg i(vsup) from=48.02m to=49.02m
+meas tran late avg i(vsup) from=49.02m to=t_end
 let early_ua = -1e6*early
 let late_ua = -1e6*late
-echo "standby_400_500_ua = $&early_ua"
+echo "standby_peak_ua = $&peak"
 if early_ua <= 0 or late_ua <= 0
   echo "standby: no VDDA current measured"
   quit 1
@@ -72,7 +90,7 @@ if abs(late_ua - early_ua) > 0.05*late_ua + 0.01
 end
 
 let vmid_end = 0
-meas tran vmid_end find v(vmid) at=600u
+meas tran vmid_end find v(vmid) at=t_end
 echo "vmid_asleep_v = $&vmid_end"
 echo "standby_ua = $&late_ua"
 .endc

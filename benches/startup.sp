@@ -27,7 +27,7 @@ XBIAS VDDA VSSA IBIAS AON OTA_OUT HLP_OUT CMP_OUT THR_OUT daerc_bias
 XTHR VDDA VSSA THR_IN AON hold tap0 tap1 vmid vth daerc_thresholds
 XFE VDDA VSSA exc res_p res_n vmid test phi1 phi1d tmode daerc_frontend
 XINT VDDA VSSA OTA_IN HLP_IN res_n vout vmid phi1d phi2 cint0 cint1 cint2 daerc_integrator
-XCMP VDDA VSSA CMP_IN vout vth vmid phiaz phiaz2 comp daerc_comparator
+XCMP VDDA VSSA CMP_IN AON vout vth vmid phiaz phiaz2 comp daerc_comparator
 Ccomp comp VSSA 5f
 .ends probed_core
 

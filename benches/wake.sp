@@ -49,7 +49,7 @@ Vm_thr thr_out ib_thr 0
 XTHR vdda vssa ib_thr aon hold tap0 tap1 vmid vth daerc_thresholds
 XFE vdda vssa exc res_p res_n vmid test phi1 phi1d tmode daerc_frontend
 XINT vdda vssa ib_ota ib_hlp res_n vout vmid phi1d phi2 cint0 cint1 cint2 daerc_integrator
-XCMP vdda vssa ib_cmp vout vth vmid phiaz phiaz2 comp daerc_comparator
+XCMP vdda vssa ib_cmp aon vout vth vmid phiaz phiaz2 comp daerc_comparator
 Ccomp comp vssa 5f
 
 * Trapezoidal integration rings on the probe currents from one step to the next, by about 6%.

@@ -1,6 +1,6 @@
 * DAERC auto-zeroed comparator
 
-.subckt daerc_comparator VDDA VSSA IB VIN VTH VMID PHIAZ PHIAZ2 COMP
+.subckt daerc_comparator VDDA VSSA IB AON VIN VTH VMID PHIAZ PHIAZ2 COMP
 
 * bias
 * diode at 2.5 uA, a stack of four 4.6/2 fingers at the Vgs of the 4/2 tail at 10 uA
@@ -36,14 +36,42 @@ XCAZ A VIN sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 mult=1
 * 10 x 10 um MIM = 0.2 pF, top plate on G2
 XC2 G2 P sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1
 
+* sleep
+* While AON is low A and G2 are held at VSSA through their own T-switch halves, whose middle
+* nodes M and S are pulled down, and the shunts to VMID open. Pulls on A or G2 themselves would
+* drain the stored offset while awake.
+* P's half stays open, so P rests at VDDA: at VSSA the mirror's lvt output device leaked 98 nA
+* at ff_hot. The second stage's switch closes both halves, which puts D2 at VSSA as well.
+* 0.42/0.15 n, 0.84/0.15 p: drives two NORs and three pull-downs
+XAI_N AONB AON VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAI_P AONB AON VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 0.42/1 n: about 4 pA at ff_hot with VMID across it while awake
+XPM M AONB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPS S AONB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 0.42/0.15 n holds D3 low against the load's leakage, so COMP rests high
+XPD3 D3 AONB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * phiAZ complements
-* 0.42/0.15 n, 0.84/0.15 p: each drives three small TG gates
+* AZB and AZ switch P's half, AZAB = NOR(PHIAZ, AONB) and AZA switch A's half and the shunt,
+* SBB = NOR(PHIAZ2, AONB) and SB the whole second-stage switch. While AON is high each pair
+* switches as its inverter pair did.
+* 0.42/0.15 n, 0.84/0.15 p inverters: each drives one to three small TG gates
+* 2/0.15 series p in the NORs, hvt on AONB: 72 uA at ss_cold, as the 0.84/0.15 inverter.
+* A standard 0.15 um p off with the rail across leaks 80 nA at ff_hot while asleep, hvt 30 pA.
 XAZ1N AZB PHIAZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XAZ1P AZB PHIAZ VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XAZ2N AZ AZB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XAZ2P AZ AZB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XAA1N AZAB PHIAZ VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAA1M AZAB AONB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAA1T AZA_STACK AONB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAA1P AZAB PHIAZ AZA_STACK VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XAA2N AZA AZAB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XAA2P AZA AZAB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XSB1N SBB PHIAZ2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XSB1P SBB PHIAZ2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSB1M SBB AONB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB1T SB_STACK AONB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSB1P SBB PHIAZ2 SB_STACK VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSB2N SB SBB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSB2P SB SBB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
@@ -53,10 +81,10 @@ XSB2P SB SBB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 p
 * The outer pair sees a rail on P and is 1 um long to cut its DIBL leakage into VMID.
 XTPN M AZ P VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTPP M AZB P VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTAN A AZ M VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTAP A AZB M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTMN M AZB VMID VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XTMP M AZ VMID VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTAN A AZA M VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTAP A AZAB M VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTMN M AZAB VMID VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XTMP M AZA VMID VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * second stage, self-biased during phiAZ2
 * 1/0.25 n at 5 uA: gain about 15, output pole near 30 MHz

@@ -41,17 +41,27 @@ proc geometry {model w l nf side} {
 # A strip named - is the inner node of a series stack (the diode XMB) and stays unrouted.
 # XM12 and XM34 hold XM1/XM2 and XM3/XM4 as fingers in the order dummy A B B A dummy. Each dummy
 # has gate, source and drain on X, so it stays off and LVS drops it.
+# The NORs take two columns each, with the p stack's inner node on a short track.
 set columns {
+    {{XAI_N sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA AONB} {AON} 1}
+     {XAI_P sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDDA AONB} {AON} 1}}
     {{XAZ1N sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA AZB} {PHIAZ} 1}
      {XAZ1P sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDDA AZB} {PHIAZ} 1}}
     {{XAZ2N sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA AZ} {AZB} 1}
      {XAZ2P sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDDA AZ} {AZB} 1}}
-    {{XTMN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {M VMID} {AZB} 0}
-     {XTMP sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {M VMID} {AZ} 0}}
+    {{XAA1N sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA AZAB} {PHIAZ} 1}
+     {XAA1T sky130_fd_pr__pfet_01v8_hvt 2 0.15 1 {VDDA AZA_STACK} {AONB} 1}}
+    {{XAA1M sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA AZAB} {AONB} 1}
+     {XAA1P sky130_fd_pr__pfet_01v8 2 0.15 1 {AZA_STACK AZAB} {PHIAZ} 0}}
+    {{XAA2N sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA AZA} {AZAB} 1}
+     {XAA2P sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDDA AZA} {AZAB} 1}}
+    {{XPM sky130_fd_pr__nfet_01v8 0.42 1 1 {VSSA M} {AONB} 1} {}}
+    {{XTMN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {M VMID} {AZAB} 0}
+     {XTMP sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {M VMID} {AZA} 0}}
     {{XTPN sky130_fd_pr__nfet_01v8_lvt 0.42 1 1 {M P} {AZ} 0}
      {XTPP sky130_fd_pr__pfet_01v8_lvt 0.42 1 1 {M P} {AZB} 0}}
-    {{XTAN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {M A} {AZ} 0}
-     {XTAP sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {M A} {AZB} 0}}
+    {{XTAN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {M A} {AZA} 0}
+     {XTAP sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {M A} {AZAB} 0}}
     {{XM12 sky130_fd_pr__nfet_01v8_lvt 4 0.3 6 {X X TAIL P TAIL X X} {X VTH A A VTH X} 0}
      {XM34 sky130_fd_pr__pfet_01v8_lvt 2 0.5 6 {X X VDDA P VDDA X X} {X X X X X X} 0}}
     {{XMT sky130_fd_pr__nfet_01v8 4 2 1 {VSSA TAIL} {IB} 1}
@@ -64,35 +74,44 @@ set columns {
      {XTDP sky130_fd_pr__pfet_01v8_lvt 0.42 1 1 {S D2} {SBB} 0}}
     {{XTVN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {S VMID} {SBB} 0}
      {XTVP sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {S VMID} {SB} 0}}
+    {{XPS sky130_fd_pr__nfet_01v8 0.42 1 1 {VSSA S} {AONB} 1} {}}
     {{XMN1 sky130_fd_pr__nfet_01v8 1 0.25 1 {VSSA D2} {G2} 1}
      {XMPL1 sky130_fd_pr__pfet_01v8_lvt 2 1 1 {VDDA D2} {PBIAS} 1}}
     {{XMN2 sky130_fd_pr__nfet_01v8 1 0.25 1 {VSSA D3} {D2} 1}
      {XMPL2 sky130_fd_pr__pfet_01v8_lvt 2 1 1 {VDDA D3} {PBIAS} 1}}
+    {{XPD3 sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA D3} {AONB} 1} {}}
     {{XON sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA COMP} {D3} 1}
      {XOP sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDDA COMP} {D3} 1}}
     {{XSB1N sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA SBB} {PHIAZ2} 1}
-     {XSB1P sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDDA SBB} {PHIAZ2} 1}}
+     {XSB1T sky130_fd_pr__pfet_01v8_hvt 2 0.15 1 {VDDA SB_STACK} {AONB} 1}}
+    {{XSB1M sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA SBB} {AONB} 1}
+     {XSB1P sky130_fd_pr__pfet_01v8 2 0.15 1 {SB_STACK SBB} {PHIAZ2} 0}}
     {{XSB2N sky130_fd_pr__nfet_01v8 0.42 0.15 1 {VSSA SB} {SBB} 1}
      {XSB2P sky130_fd_pr__pfet_01v8 0.84 0.15 1 {VDDA SB} {SBB} 1}}
 }
 
 # vertical m3 links between channels, {gap net stops}; gap k lies right of column k
+# Links that share a gap stand 0.8 um apart in the order listed.
 set links {
-    {0 PHIAZ {top bottom}}
-    {1 AZB {top mid bottom}}
-    {2 AZ {top mid bottom}}
-    {5 A {mid bottom caz}}
-    {6 X {top mid bottom}}
-    {6 VDDA {top mid}}
-    {7 PBIAS {top mid}}
-    {8 IB {mid bottom}}
-    {9 P {mid c2}}
-    {10 G2 {mid bottom c2}}
-    {13 D2 {mid bottom}}
-    {14 D3 {top mid bottom}}
-    {15 SBB {top mid bottom}}
-    {16 PHIAZ2 {top bottom}}
-    {17 SB {top mid bottom}}
+    {0 AON {top bottom}}
+    {1 AONB {top mid bottom}}
+    {2 AZB {top mid bottom}}
+    {3 AZ {mid bottom}}
+    {4 PHIAZ {top bottom}}
+    {5 AZAB {top mid bottom}}
+    {6 AZA {top mid bottom}}
+    {10 A {mid bottom caz}}
+    {11 X {top mid bottom}}
+    {11 VDDA {top mid}}
+    {12 PBIAS {top mid}}
+    {13 IB {mid bottom}}
+    {14 P {mid c2}}
+    {15 G2 {mid bottom c2}}
+    {19 D2 {mid bottom}}
+    {21 D3 {top mid bottom}}
+    {22 SBB {top mid bottom}}
+    {23 PHIAZ2 {top bottom}}
+    {25 SB {top mid bottom}}
 }
 
 # tracks, from the device row outwards (mid: from the PMOS row down)
@@ -102,9 +121,10 @@ set links {
 # Nets in braces share one track height to keep the channel, and every stub across it, short.
 # Overlapping tracks of A, P, G2, D2, D3, COMP, M, S and VMID are never neighbours. Shield
 # tracks between them added more load on D2 and D3 than the coupling they removed.
-set order(top) {X PBIAS AZ AZB D3 SB SBB PHIAZ PHIAZ2 VDDA}
-set order(mid) {{M@p S@p} VMID {AZB VDDA SBB} {A X PBIAS COMP} {TAIL IB} {AZ G2 SB} {P D2} D3 {M@n S@n}}
-set order(bottom) {A VTH IB X G2 D2 D3 AZ AZB SB SBB PHIAZ PHIAZ2 VSSA}
+set order(top) {X PBIAS {AZA D3} AZAB AZB SB SBB PHIAZ {PHIAZ2 AON} AONB VDDA}
+set order(mid) {{M@p S@p AZA_STACK SB_STACK} {VMID AONB} {AZB AZAB VDDA SBB} {A X PBIAS COMP}
+    {TAIL IB} {AZ AZA G2 SB} {P D2} D3 {M@n S@n}}
+set order(bottom) {A VTH IB X G2 D2 {AZ D3} {AZB AZA} AZAB SB SBB {PHIAZ PHIAZ2 AON} AONB VSSA}
 set pitch_track 0.6
 
 # nets split into a track by each device row, and the column where the two are joined
@@ -169,8 +189,12 @@ foreach column $columns {
     set g [geometry $model $w $l $nf top]
     set p_top [expr {max($p_top, 2 * [dict get $g yr])}]
 }
-foreach net $order(top) {
-    set track(top,$net) [expr {$p_top + 0.8 + $pitch_track * [lsearch $order(top) $net]}]
+set index 0
+foreach entry $order(top) {
+    foreach net $entry {
+        set track(top,$net) [expr {$p_top + 0.8 + $pitch_track * $index}]
+    }
+    incr index
 }
 set index 0
 foreach entry $order(mid) {
@@ -187,8 +211,12 @@ foreach column $columns {
     set g [geometry $model $w $l $nf bot]
     set n_bottom [expr {min($n_bottom, $n_top - 2 * [dict get $g yr])}]
 }
-foreach net $order(bottom) {
-    set track(bottom,$net) [expr {$n_bottom - 0.8 - $pitch_track * [lsearch $order(bottom) $net]}]
+set index 0
+foreach entry $order(bottom) {
+    foreach net $entry {
+        set track(bottom,$net) [expr {$n_bottom - 0.8 - $pitch_track * $index}]
+    }
+    incr index
 }
 
 # landing of an m2 stub on an m1 track
@@ -314,18 +342,19 @@ foreach net [dict keys $split_join] {
 }
 
 # MIMs below the bottom channel, top plates (c0) up on A and G2
+# C_AZ is centred under the A link, so the link lands on its top plate.
+set placed [lrepeat [expr {[llength $columns] + 1}] 0]
+foreach link $links {
+    lassign $link k net
+    set count [lindex $gap_vias $k]
+    set link_x($net) [expr {$gap_x($k) + 0.8 * ([lindex $placed $k] - ($count - 1) / 2.0)}]
+    lset placed $k [expr {[lindex $placed $k] + 1}]
+}
 set cap_top [expr {$track(bottom,VSSA) - 3.0}]
-set caz_x [expr {22.4 / 2.0 + 0.93 + 0.5}]
+set caz_x [expr {max($link_x(A), 22.4 / 2.0 + 0.93 + 0.5)}]
 set caz_y [expr {$cap_top - 22.4 / 2.0 - 0.2}]
 box values [um $caz_x]um [um $caz_y]um [um $caz_x]um [um $caz_y]um
 getcell cmp_caz child 0 0 parent [um $caz_x]um [um $caz_y]um
-foreach link $links {
-    lassign $link k net
-    set link_x($net) $gap_x($k)
-    if {$k == 6} {
-        set link_x($net) [expr {$gap_x($k) + ($net eq "X" ? -0.4 : 0.4)}]
-    }
-}
 set c2_x [expr {($link_x(P) + $link_x(G2)) / 2.0 - 0.5}]
 set c2_y [expr {$cap_top - 10 / 2.0 - 0.2}]
 box values [um $c2_x]um [um $c2_y]um [um $c2_x]um [um $c2_y]um
@@ -428,11 +457,12 @@ pin VTH metal1 [track_x bottom VTH] $track(bottom,VTH)
 pin VMID metal1 [track_x mid VMID] $track(mid,VMID)
 pin PHIAZ metal1 [track_x top PHIAZ] $track(top,PHIAZ)
 pin PHIAZ2 metal1 [track_x top PHIAZ2] $track(top,PHIAZ2)
+pin AON metal1 [track_x top AON] $track(top,AON)
 pin COMP metal1 [track_x mid COMP] $track(mid,COMP)
 pin VIN metal3 [expr {$caz_x - 11.5}] $caz_y
 
 # inner nets named for probes
-foreach net {A P X TAIL G2 D2 D3 PBIAS AZ AZB SB SBB} {
+foreach net {A P X TAIL G2 D2 D3 PBIAS AZ AZB AZA AZAB SB SBB AONB} {
     pin $net metal1 [track_x mid $net] $track(mid,$net) 0
 }
 foreach net [dict keys $split_join] {

@@ -46,3 +46,24 @@ The copied currents, from a scratch deck with the bias tree and both blocks on s
 | OTA output sink, uA | 40.27 to 39.21 (-2.6%) | 39.86 to 38.52 (-3.4%) | 40.81 to 40.01 (-2.0%) |
 | Comparator tail, uA | 9.50 to 9.57 (+0.7%) | 8.35 to 8.23 (-1.4%) | 9.82 to 10.13 (+3.1%) |
 | Comparator PBIAS branch, uA | 2.16 to 2.18 (+0.7%) | 1.88 to 1.84 (-1.9%) | 2.50 to 2.58 (+3.0%) |
+
+## COMP flipped while the core slept
+With AON low the comparator's bias is zero and VMID falls towards VSSA, so A and G2 were left floating on C_AZ and C2 and drifted with their junction leakage. We reproduced it on the former cell with the standby bench stretched to a 50 ms sleep at ff_hot (extracted comparator, 5 us largest step). G2 went from 1.12 V shortly after AON fell to 0.05 V, D3 fell through mid-rail at 9.29 ms and D2 rose through it at 9.72 ms, the VDDA current peaked at 38.5 uA and stayed above 1 uA for 29 us, and COMP rose at 9.29 ms. That was one COMP edge after AON's fall plus 1 us. The review had measured 1.09 V, 39.2 uA and 37 us on the same case.
+
+Pull devices on A or G2 would have fixed the sleep and spoilt the hold. The budget of 1 mV/ms at ff_hot allows about 1 pA on A and 4 pA on G2, while a switch with a rail across it leaks about 1 nA there. The cell therefore takes AON and defines A and G2 through the T-switches it already has:
+
+| Node asleep | Held by | Level |
+|---|---|---|
+| M, A | A's half of the T-switch closed, M pulled down (XPM) | VSSA |
+| P | P's half open, the mirror's leakage | near VDDA |
+| S, G2, D2 | both halves closed, S pulled down (XPS) | VSSA |
+| D3 | XPD3 | VSSA |
+| COMP | the output inverter | VDDA |
+
+While AON is low the shunts from M and S to VMID are open, so VMID is not dragged down and decays as before. A's half and the shunt take their gates from a NOR of PHIAZ and AONB and its inverter, the second stage's switch from a NOR of PHIAZ2 and AONB. While AON is high every switch sees the same levels and the same number of gate delays as before, and only the pull-downs on M, S and D3 are added. They are off then, with at most VMID across the first two, and leak about 4 pA at ff_hot. The NORs' series p devices are 2/0.15, with the one on AONB hvt, because a standard 0.15 um p off with the rail across it leaks 80 nA at ff_hot while asleep.
+
+Two first tries leaked too much. With P's half closed as well, P sat at VSSA and the mirror's lvt output device leaked 98 nA at ff_hot. With M pulled up to VDDA instead, the lvt p of the shunt had VDDA against a sleeping VMID across it and leaked 310 nA. Both figures come from an operating point of the schematic cell asleep at ff_hot, which now draws 52 nA, 37 nA of it through XAZ2P as before.
+
+With the redrawn cell (extracted) the standby bench counts 0 COMP edges from 1 us after AON falls to the end of the 50 ms sleep at tt, ss_cold and ff_hot. The standby current after the sleep is 0.0025 uA at tt, 0.00040 uA at ss_cold and 0.33 uA at ff_hot, and the largest VDDA current from 1 ms after AON falls is 0.34 uA at ff_hot. COMP makes its one allowed edge within a nanosecond of AON's fall.
+
+Note that A dips below VSSA when the core wakes at ff_hot. VOUT sleeps at 1.74 V there and swings down to 0.24 V before it settles at VMID, so A reached -0.66 V for about 1 us in a scratch run that woke the core after 2 ms of sleep. Its junction clamps it, and A then rests at 0.47 V until auto-zero. At ss_cold VOUT sleeps at 0.11 V and A moves up at the wake instead.
