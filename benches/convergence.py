@@ -31,6 +31,7 @@ CONFIG = OUT / "convergence.toml"
 
 # the step each deck runs at, and the corner where its margins are thinnest
 DECKS = {"short": ("1n", "ff_hot"), "ref": ("2n", "tt"), "testmode": ("1n", "ff_hot"), "absent": ("2n", "tt")}
+STEPS = ["8n", "4n", "2n", "1n", "0.5n", "0.25n"]
 
 DIGITAL_CLOCK = re.compile(r"^Vclk_en .*?^\.model clk_nand .*?$", re.S | re.M)
 PULSE_CLOCK = """Vclk clk_src 0 PULSE(0 {vdd} 5n 1n 1n 9n 20n)
