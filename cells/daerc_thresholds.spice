@@ -68,32 +68,83 @@ XCT200 T200 VSSA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 * VMID sits below mid-rail because the OTA's pfet output stage needs more headroom than its nfet
 * sink: at 1.62 V and ss_cold it keeps 40 dB at 1 MHz over VMID +- 0.56 V only from about
 * 0.43 to 0.45 VDDA (bench ota_swing).
-* 0.35/448 and 0.35/352 high_po, 800 kOhm in all: 2.3 uA, 197 kOhm into C_H
+* 0.35/448 and 0.35/352 high_po, 800 kOhm in all: 2.3 uA, 197 kOhm into the buffer gate
 * 8/0.5 p, about 1 kOhm, lowers DMID by 0.7 mV
 XSWD DTOP AONB VDDA VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRD1 DTOP DMID VSSA sky130_fd_pr__res_high_po w=0.35 l=448 mult=1
 XRD2 DMID VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=352 mult=1
 
-* hold switch and C_H
-* The live tap DMID is the middle node of the T-switch: a separate outer switch would only
-* connect DMID to itself. While held, the switch has the tap's drift across it and its gate at
-* VSSA, and its isolated p-well sits on DMID, so its junction on HN sees only HN - DMID.
-* That junction still leaks about 9 pS at ff_hot, so HN relaxes towards DMID by the hold step
-* times 120 ms x 9 pS / C_H. The hold step is therefore kept near zero by the gate drive below.
-* 0.42/0.15 lvt n, about 20 kOhm at ss_cold, small beside the 200 kOhm source
-XSH HN HGATE DMID DMID sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* isolated p-well about 3 x 3 um
-XDSH DMID VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=9e-12 perim=12e-6
-* 2 fF/um2 x (44.6 + 0.15)^2 um2 = 4.0 pF, top plate on HN: tau 0.8 us from the divider
-XCH HN VSSA sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+* divider buffer
+* Drives the held chain below while it samples, so that its 40 pF settles within the wake
+* although the divider is a 197 kOhm source. Once the chain is held (HOFF) it is switched off
+* and DBUF is handed to VMID.
+* Its offset is held with the chain and so shifts VMID, which is why the pair is large.
+* 8/2 lvt pair, near weak inversion at 5 uA a side, gm about 120 uS
+* 4/4 lvt p mirror
+XSB1 SBD DMID STAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSB2 SBOUT SBOUT STAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSL1 SBD SBD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSL2 SBOUT SBD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* four 1/2 copies of the IB diode, 10 uA: 40 pF slews at 0.25 V/us
+XST1 SBOOST IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XST2 SBOOST IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XST3 SBOOST IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XST4 SBOOST IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSTS STAIL HOFFB SBOOST VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3 x 10/10 lvt n MOS capacitor, 2.2 pF: 120 uS / 2.2 pF crosses at 9 MHz, well below the
+* mirror's pole near 40 MHz
+XCSB VSSA SBOUT VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* DBUF from the buffer while sampling, from VMID once held
+* The buffer cannot stay on at a low current, because its offset moves by about 6 mV between
+* 10 and 0.3 uA and DBUF would step away from the held level. VMID differs from the held level
+* by the follower's offset alone, whatever the supply does after the hold.
+* 2/0.15 and 1/0.15 lvt n, about 2.5 and 5 kOhm
+XDS1 SBOUT HOFFB DBUF VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDS2 VMID HOFF DBUF VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* held chain: DBUF, OUTER, GUARD, HN
+* Each switch's outer node and isolated p-well are the next held node out, so the junction on HN
+* sees only GUARD - HN and the one on GUARD only OUTER - GUARD. Nothing is driven onto GUARD:
+* it is held by the same gate as HN, so the chain breaks before anything guards it.
+* Junctions measured at ff_hot: 8.3 pS for a 0.42 um switch, 14 pS for a 1 um one, and 1 pS for a
+* p-well against its deep n-well, which is ngspice's gmin and so a current if the bias is large.
+* Held, DBUF sits E away from the chain, the follower's offset: 3.0 mV at ff_hot and -2.0 to
+* 9.2 mV over 20 samples, with or without a supply move. The drift reaches HN through two
+* integrations:
+*   OUTER: 9.3 pS x E / 8.1 pF, 0.42 mV after 120 ms at E = 3 mV
+*   GUARD: 1 pS x E plus 14 pS x (OUTER - GUARD) on 24 pF, 24 uV after 120 ms
+*   HN:    8.3 pS / 8 pF x 10 uV mean x 120 ms, about 1 uV
+* Both deep n-wells of GUARD and OUTER sit on DBUF, not on VDDA, where 1.1 V across gmin would
+* take 1.1 pA off GUARD.
+* GUARD's own switch XSH2 is a standard n, so it opens first on HGATE's ramp and the lvt XSH1
+* still levels HN with GUARD for about 1 us after GUARD is cut off. With one flavour, threshold
+* mismatch sets the order. XSH3 is lvt for the wake; when OUTER is cut off does not matter.
+* 0.42/0.15 lvt n, about 10 kOhm at ss_cold; 1/0.15 n, about 6 kOhm
+XSH3 OUTER HGATE DBUF DBUF sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSH2 GUARD HGATE OUTER OUTER sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSH1 HN HGATE GUARD GUARD sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* isolated p-wells about 3 x 3 um, the first in a deep n-well on VDDA, the others in one on DBUF
+XDW3 DBUF VDDA sky130_fd_pr__model__parasitic__diode_pw2dn area=9e-12 perim=12e-6
+XDW2 OUTER DBUF sky130_fd_pr__model__parasitic__diode_pw2dn area=9e-12 perim=12e-6
+XDW1 GUARD DBUF sky130_fd_pr__model__parasitic__diode_pw2dn area=9e-12 perim=12e-6
+XDNW VSSA DBUF sky130_fd_pr__model__parasitic__diode_ps2dn area=60e-12 perim=32e-6
+* 11 x 10/10 lvt n MOS capacitor, 8.1 pF
+XCOUT VSSA OUTER VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=11 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 32 x 10/10 lvt n MOS capacitor, 24 pF
+* The kit models no gate current (igcmod = igbmod = 0). A 4.1 nm oxide at 0.9 V should tunnel far
+* below the femtoamps above, but silicon data would have to confirm it.
+XCGD VSSA GUARD VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=10 m=32 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 2 fF/um2 x (63.1 + 0.15)^2 um2 = 8.0 pF, top plate on HN
+* 8 pF rather than 4: the turn-off step between HN and GUARD and the junction's pull both halve
+XCH HN VSSA sky130_fd_pr__cap_mim_m3_1 w=63.1 l=63.1
 
 * hold switch gate, a delay and then a ramp
 * At ss_cold the switch has only about 0.15 V of overdrive, so a ramp that starts at HOLD opens it
 * within a microsecond, while the boost's offset step is still coupling into HN. HDLY first
 * discharges 0.9 pF with 0.26 uA, which keeps the switch fully on for about 3.5 us. HGATE then
-* falls at 0.16 V/us, so the switch opens through a slow edge, its channel charge returns
-* through the divider, and only the overlap charge below threshold stays on C_H
-* (35 to 70 uV over the corners). The switch is off about 8 us after HOLD at ff_hot.
+* falls at 0.16 V/us, so the switches open through a slow edge and their channel charge returns
+* through the buffer. HOFF follows about 10 us after HOLD at every corner.
 XHDP HDLY HOLD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XHDN HDLY HOLD HDS VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 0.42/8 n from the IB diode, (0.42/8)/(1/2) x 2.5 uA = 0.26 uA
@@ -110,6 +161,15 @@ XHGN HGATE HRUN HGS VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XHGI HGS IB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 10/20 lvt n MOS capacitor, about 1.6 pF above threshold
 XCHG VSSA HGATE VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* chain held, HGATE below the n threshold
+* A weak 0.42/4 hvt p against a 0.42/0.15 n trips once HGATE is near the n threshold, when every
+* switch of the chain has been off for microseconds. The buffer's boost must not end earlier,
+* because its output steps by several mV and a switch in weak inversion passes part of it on.
+XOFN HOFF HGATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOFP HOFF HGATE VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOBN HOFFB HOFF VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XOBP HOFFB HOFF VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * VMID buffer, NMOS-input follower
 * IB diode 1/2 n at 2.5 uA, three 1/2 copies make a 7.5 uA tail
@@ -192,6 +252,15 @@ Cw_stop STOP VSSA 2f
 Cw_dtop DTOP VSSA 2f
 Cw_dmid DMID VSSA 5f
 Cw_hn HN VSSA 5f
+Cw_guard GUARD VSSA 5f
+Cw_outer OUTER VSSA 5f
+Cw_dbuf DBUF VSSA 5f
+Cw_sbout SBOUT VSSA 2f
+Cw_sbd SBD VSSA 2f
+Cw_stail STAIL VSSA 2f
+Cw_sboost SBOOST VSSA 1f
+Cw_hoff HOFF VSSA 1f
+Cw_hoffb HOFFB VSSA 1f
 Cw_tail TAIL VSSA 3f
 Cw_tboost TBOOST VSSA 1f
 Cw_bd BD VSSA 3f

@@ -343,3 +343,92 @@ run in every CI run.
        the clamp returns. The switch gate ramps down so that the hold step is 35 to 70 µV.
      - ``vmid_hold_droop`` over 120 ms, the longest auto-zero-to-last-count interval at
        DIV 500 with EXC_LEN and SETTLE_LEN 7
+
+Review of the board-terms landing
+---------------------------------
+
+The board-terms landing was run again on a clean clone on another machine, and read and run at
+ff_hot, at 1.62 V and over long sleeps. Each finding below has a bench case, row or test that
+fails on the landed design; the figures of the fix are in the datasheet with the CI run that
+made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 4.1
+     - The held VMID followed a supply move: the hold switch's outer node and p-well sat on the
+       live 0.44 VDDA tap, so a 15 mV VDDA move after HOLD put 6.6 mV across the off switch and
+       the droop bench read 35.96 mV at code 1 at ff_hot.
+     - serious
+     - The switch's outer node and well follow a guard that holds the sampled level once the
+       switch's gate is low (break before make), and whose error against the held node is not
+       the buffer's offset (thresholds failure notes).
+     - ``vmid_hold_droop`` with +15 mV, −15 mV and no move after HOLD, worst of three, at every
+       corner; ``vmid_hold_droop_mismatch`` over 20 samples at ff_hot
+   * - 4.2
+     - The Q pin rule compared the ring-down with the 200 mV tap at 1.62 V, while T200 − VMID
+       is 220.0 to 222.6 mV at 1.98 V, and a ring-down at the rule's edge fell below the tap
+       with the kit's high MIM capacitance.
+     - serious
+     - The rule takes the ring-down at the high MIM capacitance (+14.0% on the 0.15 pF unit in
+       the kit's parameters) against 222.6 mV with 10% for the OTA; the reference case keeps QEN
+       at 13.8% above the tap.
+     - pytest ``test_model.py`` (a 230 mV second period at nominal C_int is refused; it was
+       readable under the former rule)
+   * - 4.3
+     - The comparator's G2 floated while the core slept: at ff_hot it fell from 1.09 V to
+       0.05 V over 9 ms, D2 and D3 crossed mid-rail, VDDA peaked at 39.2 µA and COMP flipped.
+     - moderate
+     - The comparator takes AON. A and G2 are defined through their T-switches with driven
+       middle nodes, and only D2, D3 and COMP have pull devices, so nothing with a rail across
+       it touches A or G2 while awake.
+     - ``comp_edges_asleep`` (50 ms of sleep, edges from 1 µs after AON falls),
+       ``standby_current`` after that sleep, ``offset_droop`` (ff_hot)
+   * - 4.4
+     - The short case's windows started 2 µs after PHI1D at the deck's own edge, up to 21.5 ns
+       from the sequencer's start edge, and the model's gap at ff_hot (332 of 400 ppm) lay
+       mostly in VOUT's own period.
+     - moderate
+     - The deck starts both windows from the clock edge on which the sequencer starts its
+       counts and prints the rise and fall errors beside the mean. The gap is traced in the
+       whole-circuit failure notes; the model change belongs with the model's figures.
+     - ``short_period_error``, ``short_model_agreement``
+   * - 4.5
+     - Whole-circuit runs were slow enough to fail CI on another machine: the analog step
+       followed the bench's 50 MHz PULSE clock, which reaches only the sequencer.
+     - serious
+     - The clock is made in the digital domain. Each deck's maximum step comes from
+       ``make convergence``, which also compares the two clocks; the decks read nothing from
+       the project tree once they have started, and every ``minutes`` is at least twice the
+       unloaded time. The reference and absent-resonator cases run at every corner.
+     - ``ref_f_error_corners``, ``absent_resonator_err`` at every corner; the convergence
+       record in the whole-circuit failure notes; CI time in the README
+   * - 4.6
+     - RST_N cleared the quiet count, so a prime could start 1053 clocks after the drive
+       stopped where 3200 were needed.
+     - moderate
+     - EN is the way to abort, and its quiet count protects the next prime. A quiet count at
+       every reset would hold the first START after power-up for up to 2048 drive periods, so
+       the datasheet states the wait after an RST_N during a measurement instead.
+     - ``seq_bench`` cases ``en_drop_in_excitation``, ``en_drop_in_count`` and
+       ``reset_in_excitation`` (the prime after the datasheet's wait; this case passes on both
+       designs, since the fix is the datasheet's rule)
+   * - 4.7
+     - AON fell with PHI1D low and PHI2 high for 2 clocks at an EN abort and at the end of the
+       test mode.
+     - minor
+     - The sequencer sleeps the core only once PHI2 is low and PHI1D high.
+     - ``seq_bench`` monitor check on every AON fall; cases ``en_drop_in_count``,
+       ``en_drop_in_test_count`` and the test-mode cases fail on the former RTL
+   * - 4.8
+     - The third review's sequencer findings (a pin change while BUSY, a one-clock glitch, EN
+       before DONE, START held in the test mode) still stood.
+     - serious
+     - Left to the sequencer repairs, with the averaging work.
+     - not yet built

@@ -52,8 +52,8 @@ module daerc_sequencer (
   localparam int COUNT_HOLDOFF    = 101;
   localparam int TEST_Q_PERIODS   = 32;
   localparam int TEST_TAP_GUARD   = 2;
-  // Clocks from AON to the prime's excitation or the test precharge: 20 us, 1.8 times the
-  // worst wake of the core (11.1 us at ss_cold, set by VMID, bench wake).
+  // Clocks from AON to the prime's excitation or the test precharge: 20 us, 1.6 times the
+  // worst wake of the core (12.4 us at ss_cold, set by VMID, bench wake).
   localparam int WAKE_CLOCKS      = 1000;
   localparam int WAKE_BITS        = $clog2(WAKE_CLOCKS + 1);
 

@@ -57,6 +57,18 @@ The comparator's layout changed after the runs above (commit 83dbe0a, see the co
 
 The self-bias loop's thinnest margin rose from 49.8 to 61.3 deg. The residual now reaches -0.59 mV at ff_hot_highrc, as it does at ff_hot in CI, against the specification's 3 mV.
 
+## Supply step at ff_hot and 1.62 V
+
+The supply step is largest at ff_hot, and at 1.62 V it is larger still than at the corner's own 1.98 V. It was run as `signoff sim signoff/daerc.toml supply_step --corner ff_hot --at vdd=1.62`, which is the ff_hot_lowv crossing, with the OTA, helper, C_int bank and comparator extracted. The first column is the tree of commit 33d1204, the second commit 78e0f10 with the thresholds of 33d1204, and the third 78e0f10 with the held chain of the thresholds (the state handed in with this table, not yet committed).
+
+| Figure | Limit | 33d1204 | 78e0f10, former hold | 78e0f10, held chain |
+|---|---|---|---|---|
+| `supply_step` step_mv_per_mv | 1 | 0.318 | 0.318 | 0.317 |
+| `supply_step` ripple_mv_per_mv | 3 | 0.118 | 0.119 | 0.122 |
+| `supply_step` vmid_step_mv_per_mv | | 0.0169 | 0.0169 | 0.0168 |
+
+At the locked corners the step reads 0.231, 0.221 and 0.291 at tt, ss_cold and ff_hot with the held chain, so the crossing is 9% above the worst locked corner. The held chain does not change this figure, which comes from the string pushing VMID and from the integrator, not from the hold.
+
 ## Not run at the crossings
 
 The whole-circuit decks (ref, short, testmode, absent) and the mismatch samples were run at the locked corners only. The ss_cold column repeats the locked corner.

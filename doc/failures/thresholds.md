@@ -37,3 +37,35 @@ The following failures were met on the way.
 The noise of VMID is about twice the former string's kT/C on 53 pF (20 against 9 uV), which adds about 0.4 mV at the comparator at code 1 in quadrature with the integrator's noise. The kit models no gate leakage, so the droop figure leaves out the follower's gate current on HN.
 
 **The drive kicked the held VMID.** During each excitation the drive's edges reach VMID through C_p and the clamp, about 6 mV steps on 47 pF at 0.5 MHz. The 5 uA follower recovered from them unevenly, so VMID left the clamp about 1.3 mV below its settled value and came back over several microseconds after the release, while the count ran. The integrator carries that about 22 times to VOUT at code 1, and the short case at ff_hot read its rising and falling periods at -2554 and +4109 ppm, 387 ppm from the model; one run there ended with ERR. A third tail copy (7.5 uA) brought the two edges to -1678 and +3139 ppm and the model agreement to 332 ppm at ff_hot (274 at tt), with the supply, droop, wake and standby rows unchanged within a few percent (`signoff sim` of `short`, `supply_step`, `vmid_droop`, `wake`, `standby` on a scratch configuration with this cell). A tail of 10 uA did better (308 ppm) but would have cost the integrating current its budget.
+
+## Held chain for supply moves
+
+The hold switch used to sit with its source and p-well on the live divider tap DMID, so a VDDA move after HOLD put 0.44 of the move across its junction on HN. At ff_hot that junction conducts 8.3 pS (measured on a 0.42/0.15 lvt switch with 1 mV across it), and a 15 mV move relaxed HN by 1.73 mV over 120 ms. The droop bench, now run with a +15 mV, a -15 mV and no move at 50 us, read 35.96 mV at code 1 against its 1 mV row.
+
+HN is now the inner end of a held chain. Its switch has its source and p-well on GUARD (24 pF), GUARD's switch has them on OUTER (8.1 pF), and OUTER's switch on DBUF. All three switches share HGATE, so GUARD is held at the same moment as HN and nothing is driven onto it while HN's switch still conducts. While the chain samples, a 10 uA follower of DMID drives DBUF, so the chain's 40 pF settles within the wake although the divider is a 197 kOhm source. Once HGATE is low (HOFF), the follower is switched off and DBUF is taken from VMID. DBUF then sits the VMID follower's offset E away from the chain, with or without a supply move: 3.0 mV at ff_hot and -2.0 to 9.2 mV over 20 samples. That offset reaches HN only through OUTER's and GUARD's drift, about 1 uV over the hold.
+
+The guard error below is the largest |GUARD - HN| from auto-zero to the end of the hold, worst of the three moves.
+
+| Figure | tt | ss_cold | ff_hot | ff_hot, 20 samples |
+|---|---|---|---|---|
+| Droop at code 1, worst of three moves (`vmid_droop`) | 0.0064 mV | 0.0043 mV | 0.015 mV | 0.087 mV |
+| Guard error (`vmid_droop`) | 0.012 mV | 0.016 mV | 0.016 mV | 0.072 mV |
+| Wake (`wake`) | 9.9 us | 12.4 us | 9.6 us | |
+| VOUT - VTH per mV of a VDDA step (`supply_step`) | 0.231 | 0.221 | 0.291 | |
+| VOUT - VTH per mV of 1 MHz ripple (`supply_step`) | 0.112 | 0.101 | 0.119 | |
+
+The tap ratio is unchanged (3.9903 to 4.0105 over 20 samples at each corner). The block's current while held rose by 6 nA at tt, its current during the wake by 9.3 uA while the follower runs, and its standby current at ff_hot from 0.84 to 1.40 nA (the block alone with IB open). GUARD and OUTER are MOS capacitors. The kit models no gate current for them (igcmod = igbmod = 0), so the figures leave it out.
+
+The following failures were met on the way.
+
+**A p-well on a held node leaks.** A p-well 1.1 V below its deep n-well passed 1.1 pA at ff_hot. The kit's pw2dn diode itself passes nothing at that bias, and the current is ngspice's gmin of 1 pS, so it is a conductance that looks like a current at a large bias. The deep n-wells of GUARD's and OUTER's p-wells are therefore tied to DBUF, where they see only E.
+
+**The follower could not stay on at a low current.** The first cut kept the divider follower running at 0.31 uA after the hold, so that DBUF followed the live tap. Its offset moved by 6.3 mV when its tail fell from 7.5 to 0.31 uA, so DBUF stood 12.9 mV from the chain after a +15 mV move, four times the VMID follower's offset. Handing DBUF to VMID made E the follower offset alone, whatever the supply does.
+
+**The follower's step leaked through the closing switches.** A plain inverter on HGATE ended the follower's boost when HGATE was still at 0.92 V at ff_hot, with the switches in weak inversion, and in a run at the default reltol about 0.08 mV of the step reached GUARD and HN. A weak 0.42/4 hvt pull-up now trips only once HGATE is near the n threshold. A 0.42/8 hvt pfet was tried first, but its ss bin has a negative PCLM, which ngspice rejects unless model checks are off (as signoff runs it).
+
+**The chain's turn-off left GUARD off HN.** With three lvt switches on one gate and C_H at 4 pF, GUARD started up to 0.05 mV from HN in some samples. Part of that was the simulator (next note). With reltol = 1e-4, going from 4 to 8 pF on C_H, which halves both the turn-off step on HN and the junction's pull on it, brought the worst guard error over 20 samples from 0.072 to 0.055 mV and the worst droop from 0.27 to 0.075 mV. GUARD's own switch is a standard n, so it opens first and HN's lvt switch levels HN with GUARD for about 1 us before it opens. With GUARD's switch lvt as well, the worst guard error was 0.086 mV against 0.072 mV. A dummy switch on GUARD that was tried against the turn-off step is not needed.
+
+**The default reltol hid the turn-off.** At ngspice's default reltol of 1e-3 and the bench's 50 us maximum step, the turn-off of one sample put 65 uV onto HN, and the step had to fall to 0.5 us before the result settled. With reltol = 1e-4 the 50 us step gives the 0.5 us answer, so the droop deck sets it.
+
+**Wake took 20.9 us at ss_cold.** With standard 0.42/0.15 switches for OUTER and GUARD and a 7.5 uA follower, the chain settled with a 2.6 us time constant at ss_cold. OUTER's switch is lvt again, GUARD's is 1 um wide, the follower's tail is 10 uA and its output switch 2 um wide, which gives 12.4 us. A GUARD of 36 pF would bring the worst guard error from 0.072 to 0.057 mV but the wake to 14.8 us, so GUARD stays at 24 pF.
