@@ -459,6 +459,14 @@ module tb_sequencer;
     clocks(2);
   endtask
 
+  // A measurement with Q at DIV 50, N = 16, started after four idle drive periods
+  task automatic start_q_measurement(input int exc_len, input int settle_len);
+    EXC_LEN = exc_len; SETTLE_LEN = settle_len;
+    DIV = 9'd50; NSEL = 1'b0; QEN = 1'b1; TMODE = 1'b0;
+    clocks(4 * 50);
+    pulse_start();
+  endtask
+
   // EN back, and a measurement whose prime waits for the quiet count from quiet_from
   task automatic restart_after_abort(input int quiet_from, input string from_what);
     int quiet_end;
@@ -681,10 +689,7 @@ module tb_sequencer;
 
     // EN dropped in the frequency step's excitation: the quiet count runs from the abort
     begin_case("en_drop_in_excitation");
-    EXC_LEN = 3'd2; SETTLE_LEN = 3'd2;
-    DIV = 9'd50; NSEL = 1'b0; QEN = 1'b1; TMODE = 1'b0;
-    clocks(4 * 50);
-    pulse_start();
+    start_q_measurement(2, 2);
     begin
       int  abort_at, prime_release, en_fall;
       repeat (2) @(posedge PHI1);
@@ -702,10 +707,7 @@ module tb_sequencer;
 
     // EN dropped in the N1 count: the quiet count runs from that step's release
     begin_case("en_drop_in_count");
-    SETTLE_LEN = 3'd2;
-    DIV = 9'd50; NSEL = 1'b0; QEN = 1'b1; TMODE = 1'b0;
-    clocks(4 * 50);
-    pulse_start();
+    start_q_measurement(0, 2);
     begin
       int  q1_release, en_fall;
       repeat (3) @(negedge PHI1D);
@@ -721,10 +723,7 @@ module tb_sequencer;
     // RST_N in the frequency step's excitation. A reset clears the quiet count, so the
     // datasheet asks for 16 x 2^SETTLE_LEN drive periods from the reset to the next START.
     begin_case("reset_in_excitation");
-    EXC_LEN = 3'd2; SETTLE_LEN = 3'd2;
-    DIV = 9'd50; NSEL = 1'b0; QEN = 1'b1; TMODE = 1'b0;
-    clocks(4 * 50);
-    pulse_start();
+    start_q_measurement(2, 2);
     begin
       int reset_at;
       repeat (2) @(posedge PHI1);
