@@ -1,6 +1,7 @@
 DAERC with the resonator absent, RES_P and RES_N open, whole circuit
 .param tmode=0 qen=0 nsel=0 div=50 exc_len=0 settle_len=0 cint=1
-.param max_step=1n
+* maximum step from the convergence run, whole-circuit failure notes
+.param max_step=2n
 .include benches/whole.inc
 
 * No resonator and no C_p. The frequency count must end with ERR high, whether the

@@ -1,5 +1,6 @@
 DAERC one measurement of a resonator, whole circuit
 .param tmode=0 qen=1 nsel=1 div=50 exc_len=3 settle_len=4 cint=2
+* maximum step from the convergence run, whole-circuit failure notes
 .param max_step=1n
 .param lm=1.59 cm=15.9f rm=100k
 .include benches/whole.inc

@@ -1,6 +1,7 @@
 DAERC reference case, 1 MHz, Q 100, R_m 100 kOhm, N = 64, whole circuit
 .param tmode=0 qen=0 nsel=1 div=50 exc_len=1 settle_len=4 cint=2
-.param max_step=1n
+* maximum step from the convergence run, whole-circuit failure notes
+.param max_step=2n
 .include benches/whole.inc
 
 * resonator, series resonance 1/(2 pi sqrt(Lm Cm)) = 1.000974 MHz, which the control block takes from Lm and Cm

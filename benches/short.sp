@@ -1,5 +1,6 @@
 DAERC short case, 1 MHz, Q 25, R_m 400 kOhm, N = 16, whole circuit
 .param tmode=0 qen=0 nsel=0 div=50 exc_len=1 settle_len=2 cint=1
+* maximum step from the convergence run, whole-circuit failure notes
 .param max_step=1n
 .include benches/whole.inc
 

@@ -1,5 +1,6 @@
 DAERC test mode, 1 MHz tone on TEST at 180 mV then 450 mV peak, N = 16, whole circuit
 .param tmode=1 qen=0 nsel=0 div=50 exc_len=0 settle_len=0 cint=1
+* maximum step from the convergence run, whole-circuit failure notes
 .param max_step=1n
 .include benches/whole.inc
 

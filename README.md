@@ -18,7 +18,7 @@ The analog core sleeps between readings. START wakes it, the sequencer waits 20 
                                       helper (phi1d): VOUT against VMID, current into the OTA Miller node
  VOUT -- C_AZ -- A -- preamp -- mux [T0 T50 T200] -- string taps, T0 = VMID
                  +-[T-switch phiAZ]- preamp out -- C2 -- CS stage [phiAZ2 self-bias] -- inverter -- COMP
- divider 0.44 VDDA --[hold switch, HOLD]-- C_H -- buffer -- VMID (47 pF to VSSA)
+ divider 0.44 VDDA --[held chain DBUF OUTER GUARD, HOLD]-- C_H -- buffer -- VMID (47 pF to VSSA)
  IBIAS --> PMOS mirror tree --> every block; AON powers the tree, the string, the divider and the buffer
  CLK, EN, pins --> sequencer (SystemVerilog) --> AON HOLD phi1 phi1d phi2 phiAZ phiAZ2 TAP DRV READY ; M MF N1 N2 SDO
 ```

@@ -164,11 +164,11 @@ One row that gates is missed: `release_level_offset` (100 mV) stands in the pend
 
 The virtual ground VG must not leak, because the integrator turns any current into a drift of VOUT between auto-zero and each count. Every junction on VG therefore faces VMID rather than a rail: the clamp and the C_rep switches sit in isolated p-wells on VMID (or on rep_mid, which is VMID outside test mode), and the clamp pfet's n-well is on VMID. VOUT then drifts about 1 uV/us at every corner with the resonator at rest (`integrator_drift`).
 
-VMID is driven by a follower from a held capacitor C_H (4 pF). While HOLD is low, C_H follows a 0.44 VDDA divider through one low-Vt switch whose isolated p-well and source sit on the divider's tap, so that once it is off its junction sees only the tap's drift. Its gate falls slowly after HOLD rises, which leaves 35 to 70 uV of hold step. The threshold string keeps running with VMID as its sixteenth tap, so T50 and T200 stay one and four units above the held VMID and their ratio stays exactly 4 by matching (`tap_ratio`). The follower, not C_H, takes the drive current that the clamp returns into VMID during each excitation. VMID sits at 0.44 VDDA because the OTA's pfet output stage needs more headroom than its nfet sink.
+VMID is driven by a follower from a held capacitor C_H (8 pF). While HOLD is low, C_H follows a 0.44 VDDA divider through a chain of three switches on one slowly falling gate. The hold switch's source and isolated p-well sit on a second held node, GUARD (24 pF), whose own switch sits on a third, OUTER (8.1 pF), and OUTER's switch on DBUF. A small follower of the divider drives DBUF while the chain samples, and once the gate is low DBUF is taken from VMID. The junction on the held node then sees only GUARD's difference from it, which stays within 0.1 mV over mismatch because nothing is driven onto GUARD and OUTER moves only by the buffer's offset times a slow leak. A supply move after HOLD therefore no longer reaches the held level through the switch, and the gate's slow ramp leaves only a small hold step. The threshold string keeps running with VMID as its sixteenth tap, so T50 and T200 stay one and four units above the held VMID and their ratio stays exactly 4 by matching (`tap_ratio`). The follower, not C_H, takes the drive current that the clamp returns into VMID during each excitation. VMID sits at 0.44 VDDA because the OTA's pfet output stage needs more headroom than its nfet sink.
 
-The drawn cells are matched as follows. The OTA's input pair is one ten-finger device in the order AABBBBAA with dummies, its mirror the same, and its tail, output sinks and the stacked 2.5 uA diode share one common-centroid row. The C_int bank is a 5 x 5 array of units with the groups 4 2 4 / D 1 D / 4 2 4 in the middle and a ring of dummies, VG on metal 5 leaving away from VOUT. The comparator's pair and mirror are interdigitated with dummies, and C_AZ and C2 have their top plates on A and G2. The helper's pair is split ABBA.
+The drawn cells are matched as follows. The OTA's input pair is one ten-finger device in the order AABBBBAA with dummies, its mirror the same, and its tail, output sinks and the stacked 2.5 uA diode share one common-centroid row. The C_int bank is a 5 x 5 array of units with the groups 4 2 4 / D 1 D / 4 2 4 in the middle and a ring of dummies, VG on metal 5 leaving away from VOUT. The comparator's pair and mirror are interdigitated with dummies, and C_AZ and C2 have their top plates on A and G2. The comparator takes AON. While it is low, A and G2 are tied to VSSA through their own T-switches with the middle nodes pulled down, and D3 is pulled low, so COMP rests high and no node floats through mid-rail; while AON is high no device with a rail across it touches A or G2. The helper's pair is split ABBA.
 
-The whole-circuit decks share `benches/whole.inc`. It runs the sequencer inside ngspice through d_cosim (Icarus) with one input and one output vector, feeds CLK through 50 Ohm and every sequencer output through 200 Ohm into its gate load, supplies VDDA through 1 Ohm with the board's decoupling, and sinks IBIAS with an NMOS mirror of its own reference. Each run ends 200 ns after DONE. The block decks include the schematics of the undrawn blocks as their fixture. The sequencer's own benches (`benches/seq_bench.sh`) drive COMP from a comparator stand-in and replay the model's COMP edges from `tests/cases/seq/`; a case that misses must be listed with its reason in `tests/seq/listed_misses`.
+The whole-circuit decks share `benches/whole.inc`. It runs the sequencer inside ngspice through d_cosim (Icarus) with one input and one output vector, makes CLK in the digital domain (a NAND oscillator whose edges sit at the mid-points of a board clock's, because only the sequencer reads it), feeds every sequencer output through 200 Ohm into its gate load, supplies VDDA through 1 Ohm with the board's decoupling, and sinks IBIAS with an NMOS mirror of its own reference. Each run ends 200 ns after DONE. The block decks include the schematics of the undrawn blocks as their fixture. The sequencer's own benches (`benches/seq_bench.sh`) drive COMP from a comparator stand-in and replay the model's COMP edges from `tests/cases/seq/`; a case that misses must be listed with its reason in `tests/seq/listed_misses`.
 
 ## Curves
 
