@@ -111,19 +111,29 @@ def run(deck, clock, step, corner):
     match = re.search(rf"^{re.escape(bench)} {corner}: (.*)$", output, re.M)
     if os.waitstatus_to_exitcode(status) != 0 or not match:
         return dict(error=f"{bench} at {corner} failed, see build/convergence/{bench}_{corner}.log"), wall, 0.0
+    return read_figures(match.group(1)), wall, usage.ru_utime + usage.ru_stime
+
+
+def read_figures(line):
+    """Figures of signoff's summary line; a range a..b, from a deck that prints a figure more
+    than once, gives name.low and name.high."""
     figures = {}
-    for item in match.group(1).split(", "):
+    for item in line.split(", "):
         name, _, text = item.partition("=")
+        low, _, high = text.partition("..")
         try:
-            figures[name.strip()] = float(text)
+            if high:
+                figures[f"{name.strip()}.low"], figures[f"{name.strip()}.high"] = float(low), float(high)
+            else:
+                figures[name.strip()] = float(text)
         except ValueError:
             pass
-    return figures, wall, usage.ru_utime + usage.ru_stime
+    return figures
 
 
 def margin(deck, name, figure, bounds):
     worst = None
-    for low, high, row in bounds.get(f"{deck}.{name}", []):
+    for low, high, row in bounds.get(f"{deck}.{name.removesuffix('.low').removesuffix('.high')}", []):
         room = min(figure - low if low is not None else float("inf"),
                    high - figure if high is not None else float("inf"))
         worst = room if worst is None else min(worst, room)
@@ -141,8 +151,9 @@ def compare(deck, coarse, fine, bounds):
             lines.append(f"  {name}: missing in the coarser run")
             moved = True
             continue
+        # a figure on its bound has no margin, and passes only if it does not move
         change = coarse[name] - figure
-        ok = room > 0 and abs(change) < room / 10
+        ok = change == 0 or (room > 0 and abs(change) < room / 10)
         moved |= not ok
         lines.append(f"  {name}: {coarse[name]:.6g} -> {figure:.6g}, change {change:+.4g}, "
                      f"margin {room:.4g}, {'within' if ok else 'NOT within'} a tenth")

@@ -38,3 +38,28 @@ At ff_hot the model's short-case error (398 ppm, of which 175 ppm is the ring-do
 | A damped sinusoid fitted to that VOUT over the 16 periods | | | 247 (Q 24.66) |
 
 The comparator adds 273 ppm to VOUT's own crossings in the circuit against the model's 223 ppm, so only about 50 ppm of the gap is the comparator. Of the 265 ppm between VOUT and the model's crossings, about 70 ppm and nearly all of the rise and fall split come from VMID. Each rising COMP edge leaves VMID about 0.33 mV high 300 ns later (0.04 mV after a falling edge), and the integrator carries that to VOUT about 22 times at code 1, so the next crossing moves. The fitted ring-down itself is 247 ppm (205.6 ppm of damping at its fitted Q and about 41 ppm of pulling), and the 125 ppm between the fit and the crossings is most likely a chirp early in the window, while the integrator still settles from the release. The model carries neither the comparator's kick into VMID nor that chirp, which is why its crossings read low. The model change belongs with the model's figures; this note records the split.
+
+## Whole-circuit runs slowed by the board's clock
+The whole circuit took its analog step from the bench's 50 MHz PULSE clock, although only the sequencer reads CLK, and a clean-clone CI run on another machine timed out on the reference, short and test-mode decks. `benches/whole.inc` now makes CLK in the digital domain: a NAND whose output feeds one input oscillates with its 10 ns delay once its enable rises at 5.5 ns, so its edges fall on the mid-points of the former clock's. Without that clock's breakpoints the analog step grows up to the tran's maximum step, and the figures then depend on that step, so each deck carries its own `max_step`.
+
+Side by side on the same machine (ff_hot, commit db8efbe, eight simulations at once), the short deck's ngspice run took 765 s with the PULSE clock and the former default step of 10 ns, and 360 s with the digital clock at 1 ns, 2.1 times faster.
+
+## Convergence of the maximum step
+`make convergence` runs each whole-circuit deck at its step and at half of it, and once more at its step with the PULSE clock, through `signoff sim` on copies of the decks (build/convergence/), and compares every figure that a binding row reads against a tenth of that row's margin. It was run on commit db8efbe, with the comparator as its new extracted layout and the thresholds before the held chain.
+
+| Deck, corner | Step | Figure | At the step | At half | With PULSE | Tenth of the margin | Verdict |
+|---|---|---|---|---|---|---|---|
+| ref, tt | 2 ns | f_error_ppm | -36.07 | -36.07 | -36.07 | 146 | converged |
+| | | supply_ua | 122.47 | 122.47 | 122.47 | 5.75 | converged |
+| | | integrating_ua | 118.56 | 118.55 | 118.55 | 0.145 | converged |
+| short, ff_hot | 1 ns | period_error_ppm | 749.3 | 743.0 | 743.0 | 45.7 | converged |
+| | | agreement_ppm | 345.9 | 339.7 | 339.7 | 6.0 | missed by 0.3 ppm |
+| | | count_error | 0.18 | -0.315 | -0.315 | 0.069 | missed: MF 802 against 801 |
+| testmode, ff_hot | 1 ns | m_count | 799 to 800 | 799 to 800 | 799 to 800 | 0 at 799 | converged, did not move |
+| absent, tt | 2 ns | err_flag | 1 | 1 | 1 | | converged |
+
+The decks run at these steps: ref and absent at 2 ns, short and testmode at 1 ns. Two misses stand. The short case's agreement moves by 6.3 ppm when the step halves, 0.3 ppm more than a tenth of its 60 ppm margin, and its count error moves by half a count, because MF's last edge lies within a fraction of a nanosecond of a clock edge at ff_hot, so one count decides it. A further halving would double the short deck's CPU time in every CI run. The test mode's M is 799 at one tone at every step, on the row's bound, so it has no margin; it did not move, which the script takes as converged. The PULSE clock gave the same figures as the digital one at each chosen step except in the short case, where it gave exactly the half step's figures (743.0 against 749.3 ppm), so the clock adds nothing beyond the step's own difference. The digital clock's runs took 441, 476, 596 and 127 s of CPU (short, ref, testmode, absent) against 1101, 1954, 1574 and 527 s with the PULSE clock at the same step. The first report of this run also marked figures that sat on a bound and did not move, and printed ranges such as the test mode's two M values, as not converged; the table above is read from the same run logs with the script as corrected since.
+
+Below the chosen steps the digital clock has one more hazard. At 2 ns in the test mode and 4 ns in the absent case, ngspice took back time steps that the co-simulator had already run, and Icarus's shim printed "time reversal". `daerc/cosim_log.py` counts that line as a d_cosim warning, so such a run fails its warnings row.
+
+The first convergence runs set the step with `signoff sim ... --at max_step=`. Four reference runs made that way ended in ERR at 351 us, while the very same run deck passed when ngspice ran it directly (four times) and through `signoff sim` without `--at` (twice). The cause was not found; the convergence run therefore writes a deck copy for each step instead of using `--at`.
