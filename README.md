@@ -36,45 +36,54 @@ The analog core sleeps between readings. START wakes it, the sequencer waits 20 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 3403ec4 with an empty HOME (28 min 24 s on 8 cores). E marks transistors in ngspice with the OTA, helper, C_int bank and comparator as their extracted layouts and the bias tree, thresholds and front end as schematics; M the model with its parameters from those block runs; RTL and routed the sequencer in Icarus and through the stock OpenROAD flow. `signoff/daerc.toml` ended SIGNOFF OPEN, with its one failing row (`release_level_offset`, 128 to 134 mV against 100 mV) on the pending list, and 4 of 4 planted faults caught; the four drawn cells' configurations ended SIGNOFF PASS. The datasheet has every row.
+The figures below come from `.ci/run` on a clean clone of commit 14f7d9c with an empty HOME. It was green and took 33 min 35 s on 8 cores, with other simulations sharing the machine for its first 20 minutes, and 170 min of CPU (user 10,100 s, sys 124 s). Both miss the targets of 20 minutes and 120 CPU minutes, and stand in the pending list. The test-mode deck (about 1,000 s a corner), the reference deck (600 to 850 s) and the short deck (about 700 s, with its model runs beside it) take most of it. E marks transistors in ngspice with the OTA, helper, C_int bank and comparator as their extracted layouts and the bias tree, thresholds and front end as schematics; M the model with its parameters from those block runs; RTL and routed the sequencer in Icarus and through the stock OpenROAD flow. `signoff/daerc.toml` ended SIGNOFF OPEN, with its one failing row (`release_level_offset`, 128 to 134 mV against 100 mV) on the pending list, and 4 of 4 planted faults caught; the four drawn cells' configurations ended SIGNOFF PASS. The datasheet has every row.
+
+The whole circuit's clock is made in the digital domain, so the analog step no longer follows a 50 MHz source. Side by side on one machine the short deck's ngspice run took 765 s with the former PULSE clock and default step, and 360 s with the digital clock at its 1 ns step (2.1 times faster). Each deck's step comes from `make convergence`, recorded in `doc/failures/whole_circuit.md`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Reference f error, N = 64 (`ref_f_error`) | +-1500 ppm, tt | -36.07 (E) |  |  |
-| Mean VDDA current over a measurement (`supply_current`) | 180 uA, tt | 122.5 (E) |  |  |
-| VDDA current while integrating (`integrating_current`) | 120 uA, tt | 118.6 (E) |  |  |
-| Short-case period error (`short_period_error`) | +-1200 ppm | 714.9 (E) | 749.3 (E) | 730.5 (E) |
-| Short-case count against the comparator's edges (`short_count`) | +-1 count | -0.2925 (E) | 0.18 (E) | 0.195 (E) |
-| Model against transistors, short case (`short_model_agreement`) | 400 ppm | 274.4 (M) | 275.4 (M) | 332.4 (M) |
-| Test-mode M, both tones (`testmode_m`) | 800 +- 1 | 800 (E) | 800 (E) | 799 to 800 (E, 2 samples) |
-| Residual after auto-zero, 20 samples (`residual_after_az`) | +-3 mV | -0.3943 to 0.1989 (E, 20 samples) |  |  |
-| OTA loop phase margin (`ota_phase_margin`) | 45 deg min | 55.73 (E) | 54.33 (E) | 51.96 (E) |
-| Helper loop phase margin (`helper_phase_margin`) | 45 deg min | 72.65 (E) | 90.87 (E) | 58.59 (E) |
-| Auto-zero loop phase margin (`az_phase_margin`) | 45 deg min | 80.02 (E) | 72.47 (E) | 83.19 (E) |
-| Bias start-up, real loads, from EN and from a VDDA ramp (`bias_startup`) | 10 us max | 0.03109 (E) | 0.03046 (E) | 0.02229 (E) |
-| VOUT - VTH per mV of a VDDA step, code 1 (`supply_step_rejection`) | 1 mV/mV | 0.2348 (E) | 0.224 (E) | 0.2906 (E) |
-| VOUT - VTH per mV of 1 MHz ripple, code 1 (`supply_ripple_rejection`) | 3 mV/mV | 0.1042 (E) | 0.1001 (E) | 0.1147 (E) |
-| Held VMID droop x C_p/C_int over 120 ms (`vmid_hold_droop`) | 1 mV | 0.0192 (E) | 0.00427 (E) | 0.3264 (E) |
-| Standby current, AON low (`standby_current`) | 1 uA, tt | 0.00335 (E) |  |  |
-| Standby current at every corner (stretch) (`standby_current_corners`) | 1 uA | 0.00335 (E) | 0.000634 (E) | 0.3925 (E) |
-| Wake from AON, whole core (`wake_time`) | 20 us | 9.036 (E) | 11.12 (E) | 8.126 (E) |
-| OTA gain at 1 MHz at the swing's edges, 1.62 V (`ota_gain_at_swing`) | 40 dB min |  | 42.69 (E) |  |
-| Reference f error, model (`ref_f_error_model`) | 1500 ppm | 192.4 (M) | 192.4 (M) | 192.4 (M) |
-| Reference Q error, model (`ref_q_error_model`) | 8% | 2.55 (M) | 2.55 (M) | 2.55 (M) |
-| f error over R_m 50 to 500 kOhm, model (`rm_f_error_model`) | 2000 ppm | 625.4 (M) | 1248 (M) | 625.4 (M) |
-| Q error, START straight after DONE, model (`q_error_after_done_model`) | 8% | 2.55 (M) | 2.55 (M) | 2.55 (M) |
-| Sequencer bench failures (`sequencer_bench`) | 0 | 0 (RTL) |  |  |
-| Sequencer unknown outputs after reset (`sequencer_reset`) | 0 | 0 (RTL) |  |  |
-| Router violations of the routed sequencer (`sequencer_routing`) | 0 | 0 (routed) |  |  |
-| Worst setup slack, 50 MHz, slow Liberty (`sequencer_setup_slack`) | 0 ns min | 6.181 (routed) |  |  |
-| Worst hold slack, fast Liberty (`sequencer_hold_slack`) | 0 ns min | 0.221 (routed) |  |  |
+| Frequency error of one measurement, reference case, N = 64 (`ref_f_error`) | -1500 to 1500 ppm | -36.07 (E) |  |  |
+| Frequency error of one measurement, reference case, N = 64, at every corner (`ref_f_error_corners`) | -1500 to 1500 ppm | -36.07 (E) | -192.4 (E) | -36.07 (E) |
+| Mean analog supply current over a measurement (`supply_current`) | 180 uA max | 123.1 (E) |  |  |
+| Mean VDDA current over the frequency count of the reference case, integrator released and comparator counting (`integrating_current`) | 120 uA max | 118.6 (E) |  |  |
+| Comparator period error against series resonance over 16 cycles, short case, extracted core (`short_period_error`) | -1200 to 1200 ppm | 724.2 (E) | 761.8 (E) | 746.1 (E) |
+| Sequencer count of the short case against the comparator's own edges (`short_count`) | -1 to 1 counts | -0.3 (E) | 0.17 (E) | 0.1825 (E) |
+| Model against transistors on the short-case period error (`short_model_agreement`) | 400 ppm max | 293.6 (M) | 265.9 (M) | 344.7 (M) |
+| Test-mode M for a 1 MHz tone at N = 16 (`testmode_m`) | 799 to 801 counts | 800 (E) | 800 (E) | 799 to 800 (E, 2 samples) |
+| Residual at the 0 mV tap after auto-zero, fixed-seed mismatch (`residual_after_az`) | -3 to 3 mV | -0.399 to -0.3249 (E, 20 samples) |  |  |
+| Integrator OTA loop phase margin, worst over C_int codes and modes (`ota_phase_margin`) | 45 deg min | 55.73 (E) | 54.33 (E) | 51.96 (E) |
+| Helper precharge loop phase margin, worst over C_int codes (`helper_phase_margin`) | 45 deg min | 72.65 (E) | 90.87 (E) | 58.59 (E) |
+| Comparator preamp loop phase margin during auto-zero (`az_phase_margin`) | 45 deg min | 80.03 (E) | 72.51 (E) | 83.14 (E) |
+| Bias tree start-up to 95% of every branch current (`bias_startup`) | 10 us max | 0.03039 (E) | 0.03074 (E) | 0.02241 (E) |
+| Change of VOUT - VTH at T0 per mV of a 10 mV VDDA step after auto-zero, code 1, drift before the step removed (`supply_step_rejection`) | 1 mV/mV max | 0.2309 (E) | 0.2214 (E) | 0.2915 (E) |
+| Amplitude of VOUT - VTH at T0 per mV of 1 MHz VDDA ripple after auto-zero, code 1, resonator at rest (`supply_ripple_rejection`) | 3 mV/mV max | 0.1116 (E) | 0.1006 (E) | 0.1185 (E) |
+| Droop of the held VMID over 120 ms, the longest auto-zero to last count at DIV 500 and EXC_LEN = SETTLE_LEN = 7, times C_p/C_int at code 1, worst of a +15 mV, a -15 mV and no VDDA move after HOLD; the budget is at ff_hot (`vmid_hold_droop`) | 1 mV max | 0.0064 (E) | 0.00427 (E) | 0.01493 (E) |
+| Held VMID droop over 120 ms times C_p/C_int at code 1, worst of the three supply moves, fixed-seed mismatch (`vmid_hold_droop_mismatch`) | 1 mV max |  |  | 0.00427 to 0.08747 (E, 20 samples) |
+| Largest |GUARD - HN| across the held node's switch junction from auto-zero to the last count, worst of the three supply moves, fixed-seed mismatch (`vmid_guard_error`) | 0.1 mV max |  |  | 0.00757 to 0.07242 (E, 20 samples) |
+| VDDA current with EN high and AON low, whole core, bench IBIAS sink connected (`standby_current`) | 1 uA max | 0.00252 (E) |  |  |
+| VDDA current with AON low at every corner, printed against the typical corner's limit (`standby_current_corners`) | 1 uA max, stretch | 0.00252 (E) | 0.000397 (E) | 0.326 (E) |
+| COMP edges from 1 us after AON falls to the end of a 50 ms sleep, whole core (`comp_edges_asleep`) | 0 edges max | 0 (E) | 0 (E) | 0 (E) |
+| Move of the comparator's trip point over 1 ms of hold after auto-zero, mean of a rising and a falling ramp (`offset_droop`) | -1 to 1 mV |  |  | 0.183 (E) |
+| AON to VMID and VOUT within 0.1 mV and every bias branch within 1% of final, whole core as load (`wake_time`) | 20 us max | 9.911 (E) | 12.36 (E) | 9.632 (E) |
+| ERR high at the end of a measurement with RES_P and RES_N open (`absent_resonator_err`) | 1 flag min | 1 (E) | 1 (E) | 1 (E) |
+| OTA gain at 1 MHz with VOUT at either edge of the swing that the C_int rule allows, code-7 load (`ota_gain_at_swing`) | 40 dB min |  | 42.7 (E) |  |
+| Frequency error, reference case, N = 64, best C_int code (`ref_f_error_model`) | 1500 ppm max | 192.4 (M) | 192.4 (M) | 192.4 (M) |
+| Q error, reference case (`ref_q_error_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
+| Frequency error at 1 MHz over R_m 50 to 500 kOhm, each at its best C_int code (`rm_f_error_model`) | 2000 ppm max | 625.4 (M) | 625.4 (M) | 625.4 (M) |
+| Q error of a measurement started straight after the DONE of another, 1 MHz, Q 100, R_m 75 kOhm at its datasheet pins, worst of 10 seeds (`q_error_after_done_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
+| Self-checking sequencer bench around the model (`sequencer_bench`) | 0 failures max | 0 (RTL) |  |  |
+| Outputs unknown after reset in Icarus (`sequencer_reset`) | 0 outputs max | 0 (RTL) |  |  |
+| Routed sequencer on sky130_fd_sc_hd, router violations (`sequencer_routing`) | 0 violations max | 0 (routed) |  |  |
+| Worst setup slack at 50 MHz, slow and fast corners, 5% derate (`sequencer_setup_slack`) | 0 ns min | 6.431 (routed) |  |  |
+| Worst hold slack, slow and fast corners, 5% derate (`sequencer_hold_slack`) | 0 ns min | 0.211 (routed) |  |  |
 
 ## Setting up and testing
 
     make measure F=1.2e6 Q=150 RM=200e3 CORNER=ss_cold
     make ci
+    make convergence
 
-`make measure` picks the pins for a resonator by the datasheet's rules, runs the model at that corner and prints the counts and the f and Q it expects; `SIM=transistors` runs the whole circuit instead. `make ci` is the test command, and `.ci/run` installs what the project uses and calls it. It builds the sequencer's d_cosim image and the GDS of the drawn cells, runs pytest, and then runs `signoff run` whole on every configuration in `signoff/` side by side, printing each log and one verdict line a configuration.
+`make measure` picks the pins for a resonator by the datasheet's rules, runs the model at that corner and prints the counts and the f and Q it expects; `SIM=transistors` runs the whole circuit instead. `make convergence` runs each whole-circuit deck at its maximum step and at half of it, and once with the board's PULSE clock, and reports whether the row figures moved (about an hour of CPU, outside CI). `make ci` is the test command, and `.ci/run` installs what the project uses and calls it. It builds the sequencer's d_cosim image and the GDS of the drawn cells, runs pytest, and then runs `signoff run` whole on every configuration in `signoff/` side by side, printing each log and one verdict line a configuration.
 
 The tools are ngspice 45 with d_cosim, Icarus Verilog 13, Magic, KLayout and netgen with the SKY130 PDK under `$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, matplotlib and pytest, GNU make, and `signoff`, the sign-off command, which the project needs and does not contain. Only a configuration whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list `signoff/pending`, which CI prints first with its reasons.
 
