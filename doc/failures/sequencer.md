@@ -17,3 +17,9 @@ The abort for an out-of-range DIV was the first branch of the main sequence, ahe
 ## Directed case blind to a trailing settle
 
 Our first `done_at_freq_end` counted N = 64 at SETTLE_LEN 0. That count lasts longer than the 16-period settle, so a sequencer with the trailing settle put back still passed it (only `done_at_n2_end` missed). The case now counts N = 16 at SETTLE_LEN 2, and the same sequencer misses it with DONE 2269 clocks after the count's last edge.
+
+## The core slept while released
+At an EN abort during a count, and at the end of the test mode, the sequencer dropped AON in the same clock as it re-clamped, so the core powered down with PHI2 high and PHI1D low for two clocks. The bench's monitor now checks at every fall of AON that PHI2 was low and PHI1D high, which the former RTL failed in `en_drop_in_count`, `en_drop_in_test_count` and the test-mode cases. S_FINISH now holds until the core is clamped, and an abort clamps at once, so DONE comes 7 clocks after EN falls instead of 5.
+
+## A reset cleared the quiet count
+RST_N clears every counter, the quiet count too, so a reset during an excitation let the next prime start about 1050 clocks after the drive stopped, where 3200 were needed at SETTLE_LEN 2 and DIV 50. A quiet count at every reset would hold the first START after power-up as long, so EN stays the way to abort and the datasheet asks for 16 x 2^SETTLE_LEN drive periods after an RST_N during a measurement. `reset_in_excitation` shows the prime after that wait; it passes on the former RTL as well, because the fix is the datasheet's rule.
