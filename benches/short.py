@@ -17,25 +17,18 @@ DECK_FIGURES = ("period_error_ppm", "rise_period_error_ppm", "fall_period_error_
 
 
 def deck_text():
-    """The short deck, or another given on the command line (the convergence run's clock
-    comparison), with the maximum step that `--at max_step=` sets."""
+    """The short deck, or a copy given on the command line (the convergence run's steps and clock)."""
     path = Path(sys.argv[1]) if len(sys.argv) > 1 else blocks.ROOT / "benches" / "short.sp"
-    text = path.read_text()
-    step = os.environ.get("SIGNOFF_MAX_STEP")
-    if step is not None:
-        text, count = re.subn(r"^\.param max_step=\S+$", f".param max_step={step}", text, flags=re.M)
-        if count != 1:
-            sys.exit(f"short: {path} has {count} max_step lines")
-    return text
+    return path.read_text()
 
 
 def main():
     work = os.environ["SIGNOFF_DIR"]
-    text = deck_text()
+    deck = deck_text()
 
     # the whole circuit takes minutes, so the block runs go beside it
     with ThreadPoolExecutor(max_workers=2) as pool:
-        circuit = pool.submit(blocks.simulate_text, text, "short", work)
+        circuit = pool.submit(blocks.simulate_text, deck, "short", work)
         parameters = pool.submit(blocks.run_all, work)
         try:
             text = circuit.result()
