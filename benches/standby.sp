@@ -14,6 +14,7 @@ XNSINK ibias nref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 * node starts from its working level rather than from an operating point solved asleep.
 * The sleep lasts 50 ms: a floating node of the comparator took 9 ms to flip COMP at ff_hot.
 .param t_aon = 20u
+.csparam aon_fall = {t_aon}
 Vaon aon_src 0 pwl(0 {vdd} {t_aon} {vdd} {t_aon+0.5n} 0)
 Raon aon_src aon 200
 Cw_aon aon 0 10f
@@ -56,7 +57,6 @@ set num_threads=1
 save vsup vsup#branch aon vmid vout comp xcore.xcmp.a xcore.xcmp.g2 xcore.xcmp.d2 xcore.xcmp.d3
 tran 100n 50.02m 0 5u
 
-let t_aon = 20u
 let t_end = 50.02m
 let half = 0.5*v(vsup)[0]
 let supply_ua = -1e6*i(vsup)
@@ -64,7 +64,7 @@ let supply_ua = -1e6*i(vsup)
 * COMP edges from 1 us after AON falls, where a forced level has had its one edge
 let n = length(time)
 let above = v(comp) gt half
-let counted = time gt (t_aon + 1u)
+let counted = time gt (aon_fall + 1u)
 let change = above[1,n-1] - above[0,n-2]
 let edges_in = change*change*counted[1,n-1]
 let comp_edges = mean(edges_in)*length(edges_in)
