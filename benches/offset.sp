@@ -1,15 +1,27 @@
 DAERC comparator residual after auto-zero, offset before auto-zero and droop
 
 .param vlevel = {vdd/2 + 0.06}
-.param slope = 0.01e6
+.param slope = 1e3
 .param span = 0.01
+.param below = 0.1
+.param span2 = 0.03
 .param tstep = 4.5u
 .param tup = 5u
 .param tdown = {tup + 2*span/slope + 0.2u}
 .param thold = {tdown + 2*span/slope + 0.2u}
 .param tup2 = {thold + 1m}
-.param tdown2 = {tup2 + 2*span/slope + 0.2u}
-.param tend = {tdown2 + 2*span/slope + 0.2u}
+.param tdown2 = {tup2 + 2*span2/slope + 0.2u}
+.param tend = {tdown2 + 2*span2/slope + 0.2u}
+.csparam tup = {tup}
+.csparam tdown = {tdown}
+.csparam thold = {thold}
+.csparam tup2 = {tup2}
+.csparam tdown2 = {tdown2}
+.csparam tend = {tend}
+
+* The default gmin of 1 pS across every junction would discharge G2, which has one n+ junction,
+* by about 7 mV over the hold at any corner and move the trip point by about -0.5 mV.
+.option gmin=1e-15
 
 * supplies
 vdda vdda 0 {vdd}
@@ -34,12 +46,17 @@ rtap1 tap_src tap1 1k
 xthr vdda vssa ib_thr en 0 tap0 tap1 vmid vth daerc_thresholds
 
 * integrator output: 2 kOhm source, 0.3 pF of C_int and wiring
-* settle, step below the stored level, ramp up through it, ramp down, hold 1 ms, repeat
+* settle, step below the stored level, ramp up through it, ramp down, hold 1 ms, repeat.
+* The hold sits 100 mV below the stored level, where VOUT sits through every excitation and
+* most of each Q ring-down: the preamp output is then at VDDA and C2 lifts G2 close to it.
+* It returns 4.8 us before the second pair of ramps, time for the preamp to recover. Those
+* ramps span +-30 mV, so a trip point that has moved well past the first pair's is still read.
 vin vin_src 0 pwl(0 {vlevel} {tstep} {vlevel} {tstep+0.2u} {vlevel-span}
 + {tup} {vlevel-span} {tup+2*span/slope} {vlevel+span} {tdown} {vlevel+span}
-+ {tdown+2*span/slope} {vlevel-span} {tup2} {vlevel-span}
-+ {tup2+2*span/slope} {vlevel+span} {tdown2} {vlevel+span}
-+ {tdown2+2*span/slope} {vlevel-span})
++ {tdown+2*span/slope} {vlevel-span} {thold} {vlevel-span} {thold+0.2u} {vlevel-below}
++ {tup2-5u} {vlevel-below} {tup2-4.8u} {vlevel-span2} {tup2} {vlevel-span2}
++ {tup2+2*span2/slope} {vlevel+span2} {tdown2} {vlevel+span2}
++ {tdown2+2*span2/slope} {vlevel-span2})
 rvin vin_src vin 2k
 cvin vin 0 0.3p
 
@@ -57,14 +74,8 @@ ccomp comp 0 5f
 
 .control
 set num_threads=1
-tran 2n 1013.8u 0 20n
+tran 2n $&tend 0 20n
 let half = 0.5*v(vdda)[0]
-let tup = 5u
-let tdown = 7.2u
-let thold = 9.4u
-let tup2 = 1009.4u
-let tdown2 = 1011.6u
-let tend = 1013.8u
 let stored = -1
 let before = -1
 let t1 = -1
@@ -74,10 +85,10 @@ let t4 = -1
 meas tran stored find v(vin) at=3.5u
 meas tran va find v(xcmp.a) at=3.5u
 meas tran vt find v(vth) at=3.5u
-meas tran t1 when v(comp)=half rise=1 from=5u
-meas tran t2 when v(comp)=half fall=1 from=7.2u
-meas tran t3 when v(comp)=half rise=1 from=1009.4u
-meas tran t4 when v(comp)=half fall=1 from=1011.6u
+meas tran t1 when v(comp)=half rise=1 from=$&tup
+meas tran t2 when v(comp)=half fall=1 from=$&tdown
+meas tran t3 when v(comp)=half rise=1 from=$&tup2
+meas tran t4 when v(comp)=half fall=1 from=$&tdown2
 if t1 < 0 or t2 < 0 or t3 < 0 or t4 < 0 or stored < 0
   echo "offset: a trip point was not found"
   quit 1

@@ -68,8 +68,7 @@ set columns {
      {XMPD sky130_fd_pr__pfet_01v8_lvt 1 1 1 {VDDA PBIAS} {PBIAS} 1}}
     {{XMB sky130_fd_pr__nfet_01v8 4.6 2 4 {VSSA - - - IB} {IB IB IB IB} 1} {}}
     {{XMBP sky130_fd_pr__nfet_01v8 1 2 1 {VSSA PBIAS} {IB} 1} {}}
-    {{XTSN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {S G2} {SB} 0}
-     {XTSP sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 1 {S G2} {SBB} 0}}
+    {{XTSN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {S G2} {SB} 0} {}}
     {{XTDN sky130_fd_pr__nfet_01v8_lvt 0.42 1 1 {S D2} {SB} 0}
      {XTDP sky130_fd_pr__pfet_01v8_lvt 0.42 1 1 {S D2} {SBB} 0}}
     {{XTVN sky130_fd_pr__nfet_01v8_lvt 0.42 0.15 1 {S VMID} {SBB} 0}
