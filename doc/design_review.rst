@@ -432,3 +432,9 @@ made them.
      - serious
      - Left to the sequencer repairs, with the averaging work.
      - not yet built
+   * - 4.9
+     - At ff, 85 C and 1.62 V the reference case read Q +15.6%: VOUT below the stored level
+       lifts G2 near VDDA, where the switch pfet drained C2.
+     - serious
+     - An nfet alone on G2.
+     - ``offset_droop_lowv``; ``make ref-q``

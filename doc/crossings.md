@@ -21,14 +21,12 @@ Run on the cells of commit 2ef6542, nominal devices. ss_cold is repeated for com
 | `ota_loop` pm_deg | 45 min | 53.4 | 51.8 | 47.7 | 60.7 | 59.5 | 50.9 |
 | `ota_loop` gain_1mhz_db | | 45.4 | 45.3 | 47.4 | 43.7 | 43.5 | 47.9 |
 | `helper_loop` pm_deg | 45 min | 91.4 | 66.2 | 81.2 | 68.3 | 78.9 | 65.1 |
-| `az_loop` pm_deg | 45 min | 50.4 | 76.0 | 49.8 | 82.6 | 66.8 | 83.8 |
 | `startup` time_us | 10 max | 0.025 | 0.026 | 0.025 | 0.026 | 0.026 | 0.023 |
 | `drift` uV/us, worst code | 10 (project) | 0.85 | 0.51 | 0.76 | 0.82 | 0.92 | 0.87 |
 | `taps` tap_ratio | 4 +- 0.5% | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 |
-| `comparator_delay` delay_drift_ns | 8 (budget) | 5.2 | 3.1 | 5.2 | 1.5 | 5.2 | 2.5 |
 | `release_offset` release_max_mv | 100 (pending) | 131 | 139 | 145 | 120 | 133 | 144 |
 
-Every locked loop holds at every crossing. The thinnest margins are the OTA loop at ss_cold_lowrc (47.7 deg) and the comparator's self-bias loop at ss_cold and ss_cold_lowrc (50.4 and 49.8 deg), both set by low-Vt switches and mirrors that are slow at -20 C. The release level misses its 100 mV project row at every crossing, as it does at the locked corners (see the pending list).
+Every locked loop holds at every crossing. The thinnest margin is the OTA loop at ss_cold_lowrc (47.7 deg), set by low-Vt switches and mirrors that are slow at -20 C. The comparator's benches are in their own section below. The release level misses its 100 mV project row at every crossing, as it does at the locked corners (see the pending list).
 
 ## Drawn cells on their own
 
@@ -37,25 +35,21 @@ These come from the helpers' runs while each cell was designed and drawn.
 | Figure | ss_cold | ff_hot_lowv | ss_cold_lowrc | ff_hot_highrc | ss_hot_lowv | ff_cold |
 |---|---|---|---|---|---|---|
 | OTA systematic offset, mV (`ota_offset`, schematic) | 0.05 | 0.18 | 0.05 | 0.30 | -0.11 | 0.46 |
-| Comparator residual, mV (`offset`, schematic) | 0.19 | -0.20 | 0.19 | -0.19 | -0.19 | -0.19 |
-| Comparator droop, mV (`offset`, schematic) | -0.08 | 0.20 | -0.11 | 0.20 | 0.10 | 0.00 |
 | C_int span_ratio (`cint_bank`, extracted) | 6.988 | 6.994 | 6.988 | 6.996 | 6.994 | 6.994 |
 
-With the comparator's first layout (commit 2ef6542), the residual on the extracted cell stayed within +-0.39 mV at every crossing, against the specification's 3 mV. The offset bench resolves about 0.2 mV, so these residuals sit at its floor.
+## Comparator
 
-## Comparator after its layout change
-
-The comparator's layout changed after the runs above (commit 83dbe0a, see the comparator's failure notes), so its benches were run again at each crossing on that commit: `az_loop` and `comparator_delay` through `build/crossings/daerc.toml`, `offset` and `comparator_ringdown` through `build/crossings/daerc_comparator.toml`, each with the extracted comparator, nominal devices.
+The comparator's benches were run at each crossing on the cells of commit e53f19a, whose self-bias switch has an nfet alone on G2 (see the comparator's failure notes): `az_loop` and `comparator_delay` through `build/crossings/daerc.toml`, `offset` and `comparator_ringdown` through `build/crossings/daerc_comparator.toml`, each with the extracted comparator, nominal devices. The offset bench holds VIN 100 mV below the stored level for 1 ms, where VOUT sits through the excitations and most of each Q ring-down, and reads the trip points to about 0.02 mV.
 
 | Bench and figure | Limit | ss_cold | ff_hot_lowv | ss_cold_lowrc | ff_hot_highrc | ss_hot_lowv | ff_cold |
 |---|---|---|---|---|---|---|---|
-| `az_loop` pm_deg | 45 min | 62.1 | 76.1 | 61.3 | 82.7 | 67.0 | 84.0 |
-| `comparator_delay` delay_drift_ns | 8 (budget) | 5.1 | 0.9 | 5.1 | -1.1 | 3.3 | 0.8 |
-| `offset` residual_mv | +-3 | 0.19 | -0.39 | 0.19 | -0.59 | -0.19 | -0.39 |
-| `offset` droop_mv | | 0.00 | 0.20 | -0.19 | 0.20 | 0.00 | 0.10 |
-| `comparator_ringdown` period_error_ppm | 500 (stretch) | 258 | 236 | 256 | 234 | 276 | 212 |
+| `az_loop` pm_deg | 45 min | 72.7 | 78.8 | 72.0 | 84.0 | 72.2 | 86.0 |
+| `comparator_delay` delay_drift_ns | 8 (budget) | 5.0 | 0.9 | 3.3 | 0.9 | 3.2 | 0.8 |
+| `offset` residual_mv | +-3 | 0.06 | -0.23 | -0.05 | -0.38 | -0.09 | -0.26 |
+| `offset` droop_mv | +-1 | 0.00 | 0.20 | -0.01 | 0.17 | 0.17 | 0.00 |
+| `comparator_ringdown` period_error_ppm | 500 (stretch) | 267 | 216 | 266 | 227 | 275 | 214 |
 
-The self-bias loop's thinnest margin rose from 49.8 to 61.3 deg. The residual now reaches -0.59 mV at ff_hot_highrc, as it does at ff_hot in CI, against the specification's 3 mV.
+The trip point's move over the hold is largest hot, at 0.2 mV, and ff_hot_lowv, where the former cell's switch leaked, is now held in CI by the row `offset_droop_lowv`.
 
 ## Supply step at ff_hot and 1.62 V
 

@@ -171,7 +171,7 @@ The virtual ground VG must not leak, because the integrator turns any current in
 
 VMID is driven by a follower from a held capacitor C_H (8 pF). While HOLD is low, C_H follows a 0.44 VDDA divider through a chain of three switches on one slowly falling gate. The hold switch's source and isolated p-well sit on a second held node, GUARD (24 pF), whose own switch sits on a third, OUTER (8.1 pF), and OUTER's switch on DBUF. A small follower of the divider drives DBUF while the chain samples, and once the gate is low DBUF is taken from VMID. The junction on the held node then sees only GUARD's difference from it, which stays within 0.1 mV over mismatch because nothing is driven onto GUARD and OUTER moves only by the buffer's offset times a slow leak. A supply move after HOLD therefore no longer reaches the held level through the switch, and the gate's slow ramp leaves only a small hold step. The threshold string keeps running with VMID as its sixteenth tap, so T50 and T200 stay one and four units above the held VMID and their ratio stays exactly 4 by matching (`tap_ratio`). The follower, not C_H, takes the drive current that the clamp returns into VMID during each excitation. VMID sits at 0.44 VDDA because the OTA's pfet output stage needs more headroom than its nfet sink.
 
-The drawn cells are matched as follows. The OTA's input pair is one ten-finger device in the order AABBBBAA with dummies, its mirror the same, and its tail, output sinks and the stacked 2.5 uA diode share one common-centroid row. The C_int bank is a 5 x 5 array of units with the groups 4 2 4 / D 1 D / 4 2 4 in the middle and a ring of dummies, VG on metal 5 leaving away from VOUT. The comparator's pair and mirror are interdigitated with dummies, and C_AZ and C2 have their top plates on A and G2. The comparator takes AON. While it is low, A and G2 are tied to VSSA through their own T-switches with the middle nodes pulled down, and D3 is pulled low, so COMP rests high and no node floats through mid-rail; while AON is high no device with a rail across it touches A or G2. The helper's pair is split ABBA.
+The drawn cells are matched as follows. The OTA's input pair is one ten-finger device in the order AABBBBAA with dummies, its mirror the same, and its tail, output sinks and the stacked 2.5 uA diode share one common-centroid row. The C_int bank is a 5 x 5 array of units with the groups 4 2 4 / D 1 D / 4 2 4 in the middle and a ring of dummies, VG on metal 5 leaving away from VOUT. The comparator's pair and mirror are interdigitated with dummies, and C_AZ and C2 have their top plates on A and G2. The comparator takes AON. While it is low, A and G2 are tied to VSSA through their own T-switches with the middle nodes pulled down, and D3 is pulled low, so COMP rests high and no node floats through mid-rail; while AON is high no device with a rail across it touches A or G2. The self-bias switch has an nfet alone on G2, because C2 lifts G2 to about VDDA - 0.2 V whenever VOUT sits below the stored level, and a pfet with its gate at VDDA would drain it there. The helper's pair is split ABBA.
 
 The whole-circuit decks share `benches/whole.inc`. It runs the sequencer inside ngspice through d_cosim (Icarus) with one input and one output vector, makes CLK in the digital domain (a NAND oscillator whose edges sit at the mid-points of a board clock's, because only the sequencer reads it), feeds every sequencer output through 200 Ohm into its gate load, supplies VDDA through 1 Ohm with the board's decoupling, and sinks IBIAS with an NMOS mirror of its own reference. Each run ends 200 ns after DONE. The block decks include the schematics of the undrawn blocks as their fixture. The sequencer's own benches (`benches/seq_bench.sh`) drive COMP from a comparator stand-in and replay the model's COMP edges from `tests/cases/seq/`; a case that misses must be listed with its reason in `tests/seq/listed_misses`.
 
@@ -205,7 +205,7 @@ The model in `daerc/model.py` follows one measurement through the blocks, with i
 
 - Resonator and drive. R_m, L_m and C_m in series are driven from rest by the square wave at DRV through R_m plus 1.5 kOhm (the board's 1 kOhm and the switches), exactly between the drive's edges, for the excitation and the hold until PHI1D falls.
 - Integrator. After the release the motional branch is closed by Z_VG, the integrator's input impedance in parallel with C_p. Its natural frequency is the root of L s^2 + (R_m + Z_VG) s + 1/C_m = 0 with Z_VG taken at the ring-down's own frequency, so the pulling is about -Im(Z_VG)/(2 omega L) and the extra damping Re(Z_VG)/(2L). The current splits between C_p and the integrator, and the integrator's transimpedance turns it into VOUT. Z_VG and the transimpedance come from an AC run of the drawn OTA, helper and bank at every code from 90 kHz to 2.2 MHz (`benches/model_integrator.sp`).
-- Release. VOUT starts at the release level that the `drift` bench measures at each code and drifts at its rate. The comparator threshold is the prime's ring-down at the end of its settle, where auto-zero stores it, plus the tap, the residual after auto-zero for the Q counts (`offset`) and the droop of C_AZ since auto-zero.
+- Release. VOUT starts at the release level that the `drift` bench measures at each code and drifts at its rate. The comparator threshold is the prime's ring-down at the end of its settle, where auto-zero stores it, plus the tap, the residual after auto-zero for the Q counts (`offset`) and the drift of the trip point since auto-zero at the rate that the same bench measures over 1 ms with VOUT held 100 mV below the stored level, where it sits through the excitations.
 - Start after DONE. A measurement started straight after the DONE of another primes on what is left of the last ring-down after the quiet count, which rings through R_m alone while the core sleeps. At the R_m 75 kOhm pins it reads Q as from rest (`q_error_after_done_model`); with a prime 20 us after the last release instead, the model reads Q -23%, -21% and -23% at tt, ss_cold and ff_hot (`q_error_no_quiet_pct`, the CI run of commit 14f7d9c).
 - Comparator. Each crossing of the threshold is delayed by the comparator's delay at that slope, read from a run of the drawn comparator with 1 MHz sinusoids of 5 to 640 mV after the same auto-zero (`benches/model_comparator.sp`). Noise is turned into time by the slope at each crossing, from seeded draws.
 - Sequencer. The edges are counted by `daerc/reduction.py`, which applies the sequencer's edge rules and clock quantisation to M, MF, N1 and N2, and the errors are taken against the resonator's own series resonance and Q.
