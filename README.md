@@ -36,7 +36,7 @@ The analog core sleeps between readings. START wakes it, the sequencer waits 20 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 14f7d9c with an empty HOME. It was green and took 33 min 35 s on 8 cores, with other simulations sharing the machine for its first 20 minutes, and 170 min of CPU (user 10,100 s, sys 124 s). Both miss the targets of 20 minutes and 120 CPU minutes, and stand in the pending list. The test-mode deck (about 1,000 s a corner), the reference deck (600 to 850 s) and the short deck (about 700 s, with its model runs beside it) take most of it. E marks transistors in ngspice with the OTA, helper, C_int bank and comparator as their extracted layouts and the bias tree, thresholds and front end as schematics; M the model with its parameters from those block runs; RTL and routed the sequencer in Icarus and through the stock OpenROAD flow. `signoff/daerc.toml` ended SIGNOFF OPEN, with its one failing row (`release_level_offset`, 128 to 134 mV against 100 mV) on the pending list, and 4 of 4 planted faults caught; the four drawn cells' configurations ended SIGNOFF PASS. The datasheet has every row.
+The figures below come from `.ci/run` on a clean clone of commit 5c77899 with an empty HOME. It was green and took 66 min 11 s on 8 cores and 392 min of CPU (user 23,317 s, sys 207 s), with three whole-circuit runs of the reference case with Q beside it at low priority for its whole length. That load slowed every deck about threefold (the absent deck took 384 to 434 s against 127 s alone in the convergence run), so these times say little of an unloaded run, and both miss the targets of 20 minutes and 120 CPU minutes, which stand in the pending list. The test-mode, reference and short decks take most of it. E marks transistors in ngspice with the OTA, helper, C_int bank and comparator as their extracted layouts and the bias tree, thresholds and front end as schematics; M the model with its parameters from those block runs; RTL and routed the sequencer in Icarus and through the stock OpenROAD flow. `signoff/daerc.toml` ended SIGNOFF OPEN, with its one failing row (`release_level_offset`, 128 to 134 mV against 100 mV) on the pending list, and 4 of 4 planted faults caught; the four drawn cells' configurations ended SIGNOFF PASS. The datasheet has every row.
 
 The whole circuit's clock is made in the digital domain, so the analog step no longer follows a 50 MHz source. Side by side on one machine the short deck's ngspice run took 765 s with the former PULSE clock and default step, and 360 s with the digital clock at its 1 ns step (2.1 times faster). Each deck's step comes from `make convergence`, recorded in `doc/failures/whole_circuit.md`.
 
@@ -46,30 +46,32 @@ The whole circuit's clock is made in the digital domain, so the analog step no l
 | Frequency error of one measurement, reference case, N = 64, at every corner (`ref_f_error_corners`) | -1500 to 1500 ppm | -36.07 (E) | -192.4 (E) | -36.07 (E) |
 | Mean analog supply current over a measurement (`supply_current`) | 180 uA max | 123.1 (E) |  |  |
 | Mean VDDA current over the frequency count of the reference case, integrator released and comparator counting (`integrating_current`) | 120 uA max | 118.6 (E) |  |  |
-| Comparator period error against series resonance over 16 cycles, short case, extracted core (`short_period_error`) | -1200 to 1200 ppm | 724.2 (E) | 761.8 (E) | 746.1 (E) |
-| Sequencer count of the short case against the comparator's own edges (`short_count`) | -1 to 1 counts | -0.3 (E) | 0.17 (E) | 0.1825 (E) |
-| Model against transistors on the short-case period error (`short_model_agreement`) | 400 ppm max | 293.6 (M) | 265.9 (M) | 344.7 (M) |
-| Test-mode M for a 1 MHz tone at N = 16 (`testmode_m`) | 799 to 801 counts | 800 (E) | 800 (E) | 799 to 800 (E, 2 samples) |
-| Residual at the 0 mV tap after auto-zero, fixed-seed mismatch (`residual_after_az`) | -3 to 3 mV | -0.399 to -0.3249 (E, 20 samples) |  |  |
+| Comparator period error against series resonance over 16 cycles, short case, extracted core (`short_period_error`) | -1200 to 1200 ppm | 724.2 (E) | 758.6 (E) | 743 (E) |
+| Sequencer count of the short case against the comparator's own edges (`short_count`) | -1 to 1 counts | -0.3 (E) | 0.1725 (E) | 0.185 (E) |
+| Model against transistors on the short-case period error (`short_model_agreement`) | 400 ppm max | 283.1 (M) | 263.4 (M) | 353.8 (M) |
+| Test-mode M for a 1 MHz tone at N = 16 (`testmode_m`) | 799 to 801 counts | 800 (E) | 800 (E) | 799 to 800 (E, 2 values) |
+| Residual at the 0 mV tap after auto-zero, fixed-seed mismatch (`residual_after_az`) | -3 to 3 mV | -0.2159 to -0.1094 (E, 20 values) |  |  |
 | Integrator OTA loop phase margin, worst over C_int codes and modes (`ota_phase_margin`) | 45 deg min | 55.73 (E) | 54.33 (E) | 51.96 (E) |
 | Helper precharge loop phase margin, worst over C_int codes (`helper_phase_margin`) | 45 deg min | 72.65 (E) | 90.87 (E) | 58.59 (E) |
-| Comparator preamp loop phase margin during auto-zero (`az_phase_margin`) | 45 deg min | 80.03 (E) | 72.51 (E) | 83.14 (E) |
-| Bias tree start-up to 95% of every branch current (`bias_startup`) | 10 us max | 0.03039 (E) | 0.03074 (E) | 0.02241 (E) |
-| Change of VOUT - VTH at T0 per mV of a 10 mV VDDA step after auto-zero, code 1, drift before the step removed (`supply_step_rejection`) | 1 mV/mV max | 0.2309 (E) | 0.2214 (E) | 0.2915 (E) |
-| Amplitude of VOUT - VTH at T0 per mV of 1 MHz VDDA ripple after auto-zero, code 1, resonator at rest (`supply_ripple_rejection`) | 3 mV/mV max | 0.1116 (E) | 0.1006 (E) | 0.1185 (E) |
-| Droop of the held VMID over 120 ms, the longest auto-zero to last count at DIV 500 and EXC_LEN = SETTLE_LEN = 7, times C_p/C_int at code 1, worst of a +15 mV, a -15 mV and no VDDA move after HOLD; the budget is at ff_hot (`vmid_hold_droop`) | 1 mV max | 0.0064 (E) | 0.00427 (E) | 0.01493 (E) |
-| Held VMID droop over 120 ms times C_p/C_int at code 1, worst of the three supply moves, fixed-seed mismatch (`vmid_hold_droop_mismatch`) | 1 mV max |  |  | 0.00427 to 0.08747 (E, 20 samples) |
-| Largest |GUARD - HN| across the held node's switch junction from auto-zero to the last count, worst of the three supply moves, fixed-seed mismatch (`vmid_guard_error`) | 0.1 mV max |  |  | 0.00757 to 0.07242 (E, 20 samples) |
+| Comparator preamp loop phase margin during auto-zero (`az_phase_margin`) | 45 deg min | 80.03 (E) | 72.7 (E) | 83.14 (E) |
+| Bias tree start-up to 95% of every branch current (`bias_startup`) | 10 us max | 0.03062 (E) | 0.02984 (E) | 0.02249 (E) |
+| Change of VOUT - VTH at T0 per mV of a 10 mV VDDA step after auto-zero, code 1, drift before the step removed (`supply_step_rejection`) | 1 mV/mV max | 0.2305 (E) | 0.2215 (E) | 0.2883 (E) |
+| Amplitude of VOUT - VTH at T0 per mV of 1 MHz VDDA ripple after auto-zero, code 1, resonator at rest (`supply_ripple_rejection`) | 3 mV/mV max | 0.112 (E) | 0.1009 (E) | 0.1194 (E) |
+| Droop of the held VMID over 120 ms, the longest auto-zero to last count at DIV 500 and EXC_LEN = SETTLE_LEN = 7, times C_p/C_int at code 1, worst of a +15 mV, a -15 mV and no VDDA move after HOLD; the budget is at ff_hot (`vmid_hold_droop`) | 1 mV max | 0.0064 (E) | 0.0064 (E) | 0.01493 (E) |
+| Held VMID droop over 120 ms times C_p/C_int at code 1, worst of the three supply moves, fixed-seed mismatch (`vmid_hold_droop_mismatch`) | 1 mV max |  |  | 0.0064 to 0.0896 (E, 20 values) |
+| Largest |GUARD - HN| across the held node's switch junction from auto-zero to the last count, worst of the three supply moves, fixed-seed mismatch (`vmid_guard_error`) | 0.1 mV max |  |  | 0.00756 to 0.07271 (E, 20 values) |
 | VDDA current with EN high and AON low, whole core, bench IBIAS sink connected (`standby_current`) | 1 uA max | 0.00252 (E) |  |  |
-| VDDA current with AON low at every corner, printed against the typical corner's limit (`standby_current_corners`) | 1 uA max, stretch | 0.00252 (E) | 0.000397 (E) | 0.326 (E) |
+| VDDA current with AON low at every corner, printed against the typical corner's limit (`standby_current_corners`) | 1 uA max, stretch | 0.00252 (E) | 0.000394 (E) | 0.326 (E) |
 | COMP edges from 1 us after AON falls to the end of a 50 ms sleep, whole core (`comp_edges_asleep`) | 0 edges max | 0 (E) | 0 (E) | 0 (E) |
-| Move of the comparator's trip point over 1 ms of hold after auto-zero, mean of a rising and a falling ramp (`offset_droop`) | -1 to 1 mV |  |  | 0.183 (E) |
+| Move of the comparator's trip point over 1 ms of hold 100 mV below the stored level after auto-zero, mean of a rising and a falling ramp (`offset_droop`) | -1 to 1 mV |  |  | 0.2165 (E) |
+| The same at ff, 85 C and 1.62 V (`offset_droop_lowv`) | -1 to 1 mV |  |  | 0.2019 (E) |
 | AON to VMID and VOUT within 0.1 mV and every bias branch within 1% of final, whole core as load (`wake_time`) | 20 us max | 9.911 (E) | 12.36 (E) | 9.632 (E) |
 | ERR high at the end of a measurement with RES_P and RES_N open (`absent_resonator_err`) | 1 flag min | 1 (E) | 1 (E) | 1 (E) |
 | OTA gain at 1 MHz with VOUT at either edge of the swing that the C_int rule allows, code-7 load (`ota_gain_at_swing`) | 40 dB min |  | 42.7 (E) |  |
 | Frequency error, reference case, N = 64, best C_int code (`ref_f_error_model`) | 1500 ppm max | 192.4 (M) | 192.4 (M) | 192.4 (M) |
 | Q error, reference case (`ref_q_error_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
-| Frequency error at 1 MHz over R_m 50 to 500 kOhm, each at its best C_int code (`rm_f_error_model`) | 2000 ppm max | 625.4 (M) | 625.4 (M) | 625.4 (M) |
+| Q error, reference case, ff at 85 C and 1.62 V, block runs at that crossing (`ref_q_error_model_lowv`) | 8 % max |  |  | 2.55 (M) |
+| Frequency error at 1 MHz over R_m 50 to 500 kOhm, each at its best C_int code (`rm_f_error_model`) | 2000 ppm max | 1248 (M) | 1248 (M) | 625.4 (M) |
 | Q error of a measurement started straight after the DONE of another, 1 MHz, Q 100, R_m 75 kOhm at its datasheet pins, worst of 10 seeds (`q_error_after_done_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
 | Self-checking sequencer bench around the model (`sequencer_bench`) | 0 failures max | 0 (RTL) |  |  |
 | Outputs unknown after reset in Icarus (`sequencer_reset`) | 0 outputs max | 0 (RTL) |  |  |
@@ -82,8 +84,9 @@ The whole circuit's clock is made in the digital domain, so the analog step no l
     make measure F=1.2e6 Q=150 RM=200e3 CORNER=ss_cold
     make ci
     make convergence
+    make ref-q
 
-`make measure` picks the pins for a resonator by the datasheet's rules, runs the model at that corner and prints the counts and the f and Q it expects; `SIM=transistors` runs the whole circuit instead. `make convergence` runs each whole-circuit deck at its maximum step and at half of it, and once with the board's PULSE clock, and reports whether the row figures moved (about an hour of CPU, outside CI). `make ci` is the test command, and `.ci/run` installs what the project uses and calls it. It builds the sequencer's d_cosim image and the GDS of the drawn cells, runs pytest, and then runs `signoff run` whole on every configuration in `signoff/` side by side, printing each log and one verdict line a configuration.
+`make measure` picks the pins for a resonator by the datasheet's rules, runs the model at that corner and prints the counts and the f and Q it expects; `SIM=transistors` runs the whole circuit instead. `make convergence` runs each whole-circuit deck at its maximum step and at half of it, and once with the board's PULSE clock, and reports whether the row figures moved (about an hour of CPU, outside CI). `make ref-q` runs the reference case with Q on the whole circuit at ff, 85 C and 1.62 V, where the comparator's stored levels leak most (about an hour of one core, outside CI, listed in the pending list). `make ci` is the test command, and `.ci/run` installs what the project uses and calls it. It builds the sequencer's d_cosim image and the GDS of the drawn cells, runs pytest, and then runs `signoff run` whole on every configuration in `signoff/` side by side, printing each log and one verdict line a configuration.
 
 The tools are ngspice 45 with d_cosim, Icarus Verilog 13, Magic, KLayout and netgen with the SKY130 PDK under `$PDK_ROOT`, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with NumPy, matplotlib and pytest, GNU make, and `signoff`, the sign-off command, which the project needs and does not contain. Only a configuration whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list `signoff/pending`, which CI prints first with its reasons.
 

@@ -75,7 +75,7 @@ At 1 MHz and Q 100 the rules give the following. Q is read up to 200 kOhm of thi
 | 400 kOhm | 1 | 3 | 4 | 16 | 150.4 mV | no |
 | 500 kOhm | 1 | 3 | 4 | 16 | 120.4 mV | no |
 
-The ring-down is the model's amplitude at the frequency release at tt, from the model bench's R_m sweep in the CI run of commit 14f7d9c; the pins do not depend on the corner, because the swing rule takes the lowest supply and the Q rule the highest supply and MIM capacitance. The table is printed by `python3 doc/tables.py` from that run's folder, and a model run at tt with this Q rule prints the same table.
+The ring-down is the model's amplitude at the frequency release at tt, from the model bench's R_m sweep in the CI run of commit 5c77899; the pins do not depend on the corner, because the swing rule takes the lowest supply and the Q rule the highest supply and MIM capacitance. The table is printed by `python3 doc/tables.py` from that run's folder, and a model run at tt with this Q rule prints the same table.
 
 For example, `make measure F=1.2e6 Q=150 RM=200e3 CORNER=ss_cold` picks DIV 42, N = 64, EXC_LEN 2, SETTLE_LEN 5 and CINT 1. The drive is then 0.8% below the resonance, 1.2 times the resonator's bandwidth, and the ring-down of about 130 mV does not pass the 200 mV tap twice, so the command says that Q is not read and gives the frequency alone. `make measure ... SIM=transistors` runs the same case on the whole circuit instead of the model (minutes for each ring-down).
 
@@ -92,11 +92,11 @@ A part passes when it is inside both windows. Without a tone the sequencer ends 
 
 ## Supply, sleep and energy
 
-Between measurements the analog core is asleep: the bias tree's input branch is open, the threshold string, the sample divider and the VMID buffer are switched off, and the comparator holds its nodes at defined levels, while the board's IBIAS sink stays connected. After 50 ms of sleep with EN high the core draws 0.0025 uA from VDDA at tt and at most 0.33 uA at ff_hot, and COMP makes no edge from 1 us after AON falls to the end of that sleep at any corner (`standby`, whole core with a mirror sink on IBIAS, taken from a transient, the CI run of commit 14f7d9c). START wakes it. VMID, VOUT and every bias branch are within 0.1 mV and 1% of their final values 9.9, 12.4 and 9.6 us at tt, ss_cold and ff_hot after AON rises (`wake`, the same run), so the sequencer's 20 us wake keeps 1.6 times the slowest corner.
+Between measurements the analog core is asleep: the bias tree's input branch is open, the threshold string, the sample divider and the VMID buffer are switched off, and the comparator holds its nodes at defined levels, while the board's IBIAS sink stays connected. After 50 ms of sleep with EN high the core draws 0.0025 uA from VDDA at tt and at most 0.33 uA at ff_hot, and COMP makes no edge from 1 us after AON falls to the end of that sleep at any corner (`standby`, whole core with a mirror sink on IBIAS, taken from a transient, the CI run of commit 5c77899). START wakes it. VMID, VOUT and every bias branch are within 0.1 mV and 1% of their final values 9.9, 12.4 and 9.6 us at tt, ss_cold and ff_hot after AON rises (`wake`, the same run), so the sequencer's 20 us wake keeps 1.6 times the slowest corner.
 
-While integrating, the core draws 118.6 uA at tt (the reference run's frequency count, `integrating_current`), and 123.1 uA on average from START to DONE (`supply_current`), both from the CI run of commit 14f7d9c. At the reference resonator's pins with Q (about 1.33 ms from START to DONE) that mean current gives about 290 nJ of analog energy, and 130 nJ for the frequency alone (about 0.60 ms); the current in the Q steps has not been simulated apart.
+While integrating, the core draws 118.6 uA at tt (the reference run's frequency count, `integrating_current`), and 123.1 uA on average from START to DONE (`supply_current`), both from the CI run of commit 5c77899. At the reference resonator's pins with Q (about 1.33 ms from START to DONE) that mean current gives about 290 nJ of analog energy, and 130 nJ for the frequency alone (about 0.60 ms); the current in the Q steps has not been simulated apart.
 
-The supply may move during a measurement. VMID is sampled from a 0.44 VDDA divider onto a held capacitor when the wake ends and buffered from it until DONE, so VG and T0 no longer follow VDDA while RES_P is held at VSSA. At code 1, a VDDA step after auto-zero moves VOUT - VTH at T0 by 0.23, 0.22 and 0.29 mV per mV at tt, ss_cold and ff_hot, and ripple at 1 MHz by 0.11, 0.10 and 0.12 mV per mV (`supply_step`, the CI run of commit 14f7d9c). The held VMID no longer follows a supply move: over 120 ms, the longest auto-zero-to-last-count interval that the pins allow (DIV 500, EXC_LEN and SETTLE_LEN 7), with a +15 mV, a -15 mV or no VDDA move after HOLD, its droop reaches the comparator as at most 0.006, 0.004 and 0.015 mV at tt, ss_cold and ff_hot, and 0.087 mV over 20 mismatch samples at ff_hot (`vmid_droop`, the same run). At 1.62 V and ff_hot the step figure is 0.317 mV per mV (a crossing run outside CI). The T50 and T200 taps stay string taps above the held VMID, so they move by 1/20 and 4/20 of a VDDA step. A supply change dV between auto-zero and the last Q count therefore moves Q by about ((r + 0.2)/200 - (r + 0.05)/50) x dV / ln 4, with r the step figure above and dV in mV: 0.31% of Q per mV at the worst corner. Against the reference case's 2.55% model error and the 8% limit, **VDDA must stay within +-15 mV from the end of the wake to the last Q count**. The droop runs show that a move of that size after HOLD costs the held level nothing at any SETTLE_LEN, and at code 1, the worst code for droop, it stays below 0.1 mV at the comparator, so the limit is set by the string taps alone; at higher codes the step figure and the droop both fall as C_p/C_int. The frequency reading is not affected, because the two-edge mean cancels a threshold offset.
+The supply may move during a measurement. VMID is sampled from a 0.44 VDDA divider onto a held capacitor when the wake ends and buffered from it until DONE, so VG and T0 no longer follow VDDA while RES_P is held at VSSA. At code 1, a VDDA step after auto-zero moves VOUT - VTH at T0 by 0.23, 0.22 and 0.29 mV per mV at tt, ss_cold and ff_hot, and ripple at 1 MHz by 0.11, 0.10 and 0.12 mV per mV (`supply_step`, the CI run of commit 5c77899). The held VMID no longer follows a supply move: over 120 ms, the longest auto-zero-to-last-count interval that the pins allow (DIV 500, EXC_LEN and SETTLE_LEN 7), with a +15 mV, a -15 mV or no VDDA move after HOLD, its droop reaches the comparator as at most 0.006, 0.006 and 0.015 mV at tt, ss_cold and ff_hot, and 0.090 mV over 20 mismatch samples at ff_hot (`vmid_droop`, the same run). At 1.62 V and ff_hot the step figure is 0.317 mV per mV (a crossing run outside CI). The T50 and T200 taps stay string taps above the held VMID, so they move by 1/20 and 4/20 of a VDDA step. A supply change dV between auto-zero and the last Q count therefore moves Q by about ((r + 0.2)/200 - (r + 0.05)/50) x dV / ln 4, with r the step figure above and dV in mV: 0.31% of Q per mV at the worst corner. Against the reference case's 2.55% model error and the 8% limit, **VDDA must stay within +-15 mV from the end of the wake to the last Q count**. The droop runs show that a move of that size after HOLD costs the held level nothing at any SETTLE_LEN, and at code 1, the worst code for droop, it stays below 0.1 mV at the comparator, so the limit is set by the string taps alone; at higher codes the step figure and the droop both fall as C_p/C_int. The frequency reading is not affected, because the two-edge mean cancels a threshold offset.
 
 The sequencer's supply is not simulated in ngspice. The stock flow's `report_power` on the routed sequencer (`make seq-flow` at commit 0ffab1c) gives 1.77 mW with the slow Liberty and 2.79 mW with the fast one at 50 MHz, with OpenSTA's default activity on the data nets and no activity from simulation. The clock tree's share, 0.56 mW with the slow Liberty, does not depend on that activity. The sequencer has no clock gate yet, so it draws that power whenever CLK runs.
 
@@ -109,28 +109,28 @@ Every row of the specification and of the project's configuration, at each corne
 - M: the model, with its parameters from block runs on the E netlist at the same corner;
 - RTL: the sequencer in Icarus, or alone in d_cosim; routed: the sequencer through the stock OpenROAD flow (`flow/run.sh`), with setup timed at the slow Liberty corner and hold at the fast one; both run under signoff at one corner.
 
-The E, S, M, RTL and routed figures come from `.ci/run` on a clean clone of commit 14f7d9c with an empty HOME (33 min 35 s on 8 cores, faults included, with other simulations running for its first 20 minutes). Ranges are over 20 fixed-seed mismatch samples, or over the two tones of the test mode. The table is printed by `python3 doc/tables.py build/signoff/daerc`.
+The E, S, M, RTL and routed figures come from `.ci/run` on a clean clone of commit 5c77899 with an empty HOME (66 min 11 s on 8 cores, faults included, with three whole-circuit runs of the reference case beside it at low priority). Ranges are over 20 fixed-seed mismatch samples, or over the two tones of the test mode. The table is printed by `python3 doc/tables.py build/signoff/daerc`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Comparator period error against series resonance over 16 cycles, short case, extracted core (transistors) (`short_period_error`) | -1200 to 1200 ppm | 724.2 (E) | 761.8 (E) | 746.1 (E) |
-| Sequencer count of the short case against the comparator's own edges (transistors) (`short_count`) | -1 to 1 counts | -0.3 (E) | 0.17 (E) | 0.1825 (E) |
+| Comparator period error against series resonance over 16 cycles, short case, extracted core (transistors) (`short_period_error`) | -1200 to 1200 ppm | 724.2 (E) | 758.6 (E) | 743 (E) |
+| Sequencer count of the short case against the comparator's own edges (transistors) (`short_count`) | -1 to 1 counts | -0.3 (E) | 0.1725 (E) | 0.185 (E) |
 | Test-mode M for a 1 MHz tone at N = 16 (transistors) (`testmode_m`) | 799 to 801 counts | 800 (E) | 800 (E) | 799 to 800 (E, 2 values) |
 | Frequency error of one measurement, reference case, N = 64 (transistors) (`ref_f_error`) | -1500 to 1500 ppm | -36.07 (E) |  |  |
 | Mean analog supply current over a measurement (transistors) (`supply_current`) | 180 uA max | 123.1 (E) |  |  |
-| Residual at the 0 mV tap after auto-zero, fixed-seed mismatch (extracted) (`residual_after_az`) | -3 to 3 mV | -0.399 to -0.3249 (E, 20 values) |  |  |
-| Residual at the 0 mV tap after auto-zero, nominal devices at every corner (extracted) (`residual_after_az_corners`) | -3 to 3 mV | -0.392 (E) | 0.193 (E) | -0.571 (E) |
-| Comparator offset before auto-zero, fixed-seed mismatch (reported) (`offset_before_az`) | none, reported, stretch | 7.513 to 28.09 (E, 20 values) |  |  |
+| Residual at the 0 mV tap after auto-zero, fixed-seed mismatch (extracted) (`residual_after_az`) | -3 to 3 mV | -0.2159 to -0.1094 (E, 20 values) |  |  |
+| Residual at the 0 mV tap after auto-zero, nominal devices at every corner (extracted) (`residual_after_az_corners`) | -3 to 3 mV | -0.1811 (E) | 0.0594 (E) | -0.381 (E) |
+| Comparator offset before auto-zero, fixed-seed mismatch (reported) (`offset_before_az`) | none, reported, stretch | 6.52 to 24.71 (E, 20 values) |  |  |
 | Integrator OTA loop phase margin, worst over C_int codes and modes (`ota_phase_margin`) | 45 deg min | 55.73 (E) | 54.33 (E) | 51.96 (E) |
 | Helper precharge loop phase margin, worst over C_int codes (`helper_phase_margin`) | 45 deg min | 72.65 (E) | 90.87 (E) | 58.59 (E) |
-| Comparator preamp loop phase margin during auto-zero (`az_phase_margin`) | 45 deg min | 80.03 (E) | 72.51 (E) | 83.14 (E) |
-| Bias tree start-up to 95% of every branch current (`bias_startup`) | 10 us max | 0.03039 (E) | 0.03074 (E) | 0.02241 (E) |
+| Comparator preamp loop phase margin during auto-zero (`az_phase_margin`) | 45 deg min | 80.03 (E) | 72.7 (E) | 83.14 (E) |
+| Bias tree start-up to 95% of every branch current (`bias_startup`) | 10 us max | 0.03062 (E) | 0.02984 (E) | 0.02249 (E) |
 | Frequency error, reference case, N = 64, best C_int code (model) (`ref_f_error_model`) | 1500 ppm max | 192.4 (M) | 192.4 (M) | 192.4 (M) |
 | Frequency error, reference case, stretch (model) (`ref_f_error_model_stretch`) | 1000 ppm max, stretch | 192.4 (M) | 192.4 (M) | 192.4 (M) |
 | Q error, reference case (model) (`ref_q_error_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
-| Q error over Q 200 to 600, stretch (model) (`high_q_error_model_stretch`) | 4 % max, stretch | 5.73 (M) | 5.73 (M) | 6.63 (M) |
-| Frequency error at 1 MHz over R_m 50 to 500 kOhm, each at its best C_int code (model) (`rm_f_error_model`) | 2000 ppm max | 625.4 (M) | 625.4 (M) | 625.4 (M) |
-| Model against transistors on the short-case period error (`short_model_agreement`) | 400 ppm max | 293.6 (M) | 265.9 (M) | 344.7 (M) |
+| Q error over Q 200 to 600, stretch (model) (`high_q_error_model_stretch`) | 4 % max, stretch | 6.18 (M) | 5.73 (M) | 7.09 (M) |
+| Frequency error at 1 MHz over R_m 50 to 500 kOhm, each at its best C_int code (model) (`rm_f_error_model`) | 2000 ppm max | 1248 (M) | 1248 (M) | 625.4 (M) |
+| Model against transistors on the short-case period error (`short_model_agreement`) | 400 ppm max | 283.1 (M) | 263.4 (M) | 353.8 (M) |
 | Self-checking sequencer bench around the model (`sequencer_bench`) | 0 failures max | 0 (RTL) |  |  |
 | Outputs unknown after reset in Icarus (`sequencer_reset`) | 0 outputs max | 0 (RTL) |  |  |
 | Routed sequencer on sky130_fd_sc_hd, router violations (`sequencer_routing`) | 0 violations max | 0 (routed) |  |  |
@@ -141,29 +141,31 @@ The E, S, M, RTL and routed figures come from `.ci/run` on a clean clone of comm
 | d_cosim warnings, test mode (transistors) (`testmode_cosim_warnings`) | 0 warnings max | 0 (E) | 0 (E) | 0 (E) |
 | d_cosim warnings, reference case (transistors) (`ref_cosim_warnings`) | 0 warnings max | 0 (E) | 0 (E) | 0 (E) |
 | Frequency error of one measurement, reference case, N = 64, at every corner (transistors) (`ref_f_error_corners`) | -1500 to 1500 ppm | -36.07 (E) | -192.4 (E) | -36.07 (E) |
+| Q error, reference case, ff at 85 C and 1.62 V, block runs at that crossing (model) (`ref_q_error_model_lowv`) | 8 % max |  |  | 2.55 (M) |
 | M over 16 periods of a 1.0009 MHz comparator stand-in through d_cosim (`cosim_smoke_count`) | 799 to 801 counts | 800 (RTL) |  |  |
 | VOUT drift with the resonator at rest after release, worst over C_int codes (extracted OTA, helper and bank) (`integrator_drift`) | -10 to 10 uV/us | 1.052 (E) | 0.8485 (E) | 1.063 (E) |
 | T200 over T50, both above VMID through the mux, fixed-seed mismatch; the Q formula takes ln 4 (schematic) (`tap_ratio`) | 3.98 to 4.02 ratio | 3.99 to 4.01 (S, 20 values) |  |  |
 | OTA gain at 1 MHz with the code-7 load; 46 dB is the plan's 200 MHz gain-bandwidth (extracted OTA) (`ota_gain_bandwidth`) | 46.02 dB min, stretch | 46.14 (E) | 45.62 (E) | 46.24 (E) |
 | OTA input offset, 3 sigma about the mean over 20 fixed-seed samples; 3 mV is the plan's budget (extracted OTA) (`ota_offset_spread`) | 3 mV max, stretch | -3.81 (E, 3sigma of 20 samples) |  |  |
 | Swing left at the ring-down's peak, reference amplitude at code 1, with the OTA and helper mismatch (extracted OTA, helper and bank) (`release_headroom_code1`) | 0 mV min, stretch |  | 2.905 to 133.7 (E, 20 values) |  |
-| Noise at the comparator input at CINT = 1, integrator from 10 kHz and the comparator's preamp, rms; 1 mV is the plan's budget (.noise estimate) (`noise_at_comparator`) | 1 mV max, stretch | 1.713 (M) | 1.532 (M) | 2.029 (M) |
+| Noise at the comparator input at CINT = 1, integrator from 10 kHz and the comparator's preamp, rms; 1 mV is the plan's budget (.noise estimate) (`noise_at_comparator`) | 1 mV max, stretch | 1.715 (M) | 1.559 (M) | 2.031 (M) |
 | ERR high at the end of a measurement with RES_P and RES_N open (transistors) (`absent_resonator_err`) | 1 flag min | 1 (E) | 1 (E) | 1 (E) |
 | OTA gain at 1 MHz with VOUT at either edge of the swing that the C_int rule allows, code-7 load (extracted OTA) (`ota_gain_at_swing`) | 40 dB min |  | 42.7 (E) |  |
 | Q error of a measurement started straight after the DONE of another, 1 MHz, Q 100, R_m 75 kOhm at its datasheet pins, worst of 10 seeds (model) (`q_error_after_done_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
 | Mean VDDA current over the frequency count of the reference case, integrator released and comparator counting (transistors) (`integrating_current`) | 120 uA max | 118.6 (E) |  |  |
 | VDDA current with EN high and AON low, whole core, bench IBIAS sink connected (transistors) (`standby_current`) | 1 uA max | 0.00252 (E) |  |  |
-| VDDA current with AON low at every corner, printed against the typical corner's limit (transistors) (`standby_current_corners`) | 1 uA max, stretch | 0.00252 (E) | 0.000397 (E) | 0.326 (E) |
+| VDDA current with AON low at every corner, printed against the typical corner's limit (transistors) (`standby_current_corners`) | 1 uA max, stretch | 0.00252 (E) | 0.000394 (E) | 0.326 (E) |
 | AON to VMID and VOUT within 0.1 mV and every bias branch within 1% of final, whole core as load (transistors) (`wake_time`) | 20 us max | 9.911 (E) | 12.36 (E) | 9.632 (E) |
-| Move of the comparator's trip point over 1 ms of hold after auto-zero, mean of a rising and a falling ramp (extracted comparator) (`offset_droop`) | -1 to 1 mV |  |  | 0.183 (E) |
+| Move of the comparator's trip point over 1 ms of hold 100 mV below the stored level after auto-zero, mean of a rising and a falling ramp (extracted comparator) (`offset_droop`) | -1 to 1 mV |  |  | 0.2165 (E) |
+| Move of the comparator's trip point over 1 ms of hold 100 mV below the stored level after auto-zero, ff at 85 C and 1.62 V (extracted comparator) (`offset_droop_lowv`) | -1 to 1 mV |  |  | 0.2019 (E) |
 | COMP edges from 1 us after AON falls to the end of a 50 ms sleep, whole core (transistors) (`comp_edges_asleep`) | 0 edges max | 0 (E) | 0 (E) | 0 (E) |
-| Change of VOUT - VTH at T0 per mV of a 10 mV VDDA step after auto-zero, code 1, drift before the step removed (extracted OTA, helper, bank and comparator; bias, thresholds and front end schematics) (`supply_step_rejection`) | 1 mV/mV max | 0.2309 (E) | 0.2214 (E) | 0.2915 (E) |
-| Amplitude of VOUT - VTH at T0 per mV of 1 MHz VDDA ripple after auto-zero, code 1, resonator at rest (extracted OTA, helper, bank and comparator; bias, thresholds and front end schematics) (`supply_ripple_rejection`) | 3 mV/mV max | 0.1116 (E) | 0.1006 (E) | 0.1185 (E) |
-| Droop of the held VMID over 120 ms, the longest auto-zero to last count at DIV 500 and EXC_LEN = SETTLE_LEN = 7, times C_p/C_int at code 1, worst of a +15 mV, a -15 mV and no VDDA move after HOLD; the budget is at ff_hot (thresholds and front end schematics, extracted comparator) (`vmid_hold_droop`) | 1 mV max | 0.0064 (E) | 0.00427 (E) | 0.01493 (E) |
-| Held VMID droop over 120 ms times C_p/C_int at code 1, worst of the three supply moves, fixed-seed mismatch (thresholds and front end schematics, extracted comparator) (`vmid_hold_droop_mismatch`) | 1 mV max |  |  | 0.00427 to 0.08747 (E, 20 values) |
-| Largest difference of GUARD from HN across the held node's switch junction from auto-zero to the last count, worst of the three supply moves, fixed-seed mismatch (thresholds and front end schematics, extracted comparator) (`vmid_guard_error`) | 0.1 mV max |  |  | 0.00757 to 0.07242 (E, 20 values) |
+| Change of VOUT - VTH at T0 per mV of a 10 mV VDDA step after auto-zero, code 1, drift before the step removed (extracted OTA, helper, bank and comparator; bias, thresholds and front end schematics) (`supply_step_rejection`) | 1 mV/mV max | 0.2305 (E) | 0.2215 (E) | 0.2883 (E) |
+| Amplitude of VOUT - VTH at T0 per mV of 1 MHz VDDA ripple after auto-zero, code 1, resonator at rest (extracted OTA, helper, bank and comparator; bias, thresholds and front end schematics) (`supply_ripple_rejection`) | 3 mV/mV max | 0.112 (E) | 0.1009 (E) | 0.1194 (E) |
+| Droop of the held VMID over 120 ms, the longest auto-zero to last count at DIV 500 and EXC_LEN = SETTLE_LEN = 7, times C_p/C_int at code 1, worst of a +15 mV, a -15 mV and no VDDA move after HOLD; the budget is at ff_hot (thresholds and front end schematics, extracted comparator) (`vmid_hold_droop`) | 1 mV max | 0.0064 (E) | 0.0064 (E) | 0.01493 (E) |
+| Held VMID droop over 120 ms times C_p/C_int at code 1, worst of the three supply moves, fixed-seed mismatch (thresholds and front end schematics, extracted comparator) (`vmid_hold_droop_mismatch`) | 1 mV max |  |  | 0.0064 to 0.0896 (E, 20 values) |
+| Largest difference of GUARD from HN across the held node's switch junction from auto-zero to the last count, worst of the three supply moves, fixed-seed mismatch (thresholds and front end schematics, extracted comparator) (`vmid_guard_error`) | 0.1 mV max |  |  | 0.00756 to 0.07271 (E, 20 values) |
 
-One row that gates is missed: `release_level_offset` (100 mV) stands in the pending list with four recorded attempts as out of reach with this architecture; the release budget in the C_int rule above carries the 140 mV instead. Of the stretch rows, which gate nothing, the Q error over Q 200 to 600 (6.6% against 4%), the noise at the comparator (2.0 mV against 1 mV), the OTA gain at 1 MHz at ss_cold (45.6 dB against 46.02) and the OTA offset spread (3.4 mV against 3 mV) are missed.
+One row that gates is missed: `release_level_offset` (100 mV) stands in the pending list with four recorded attempts as out of reach with this architecture; the release budget in the C_int rule above carries the 140 mV instead. Of the stretch rows, which gate nothing, the Q error over Q 200 to 600 (7.1% against 4%), the noise at the comparator (2.0 mV against 1 mV), the OTA gain at 1 MHz at ss_cold (45.6 dB against 46.02) and the OTA offset spread (3.4 mV against 3 mV) are missed.
 
 ## Design notes
 
@@ -206,10 +208,10 @@ The model in `daerc/model.py` follows one measurement through the blocks, with i
 - Resonator and drive. R_m, L_m and C_m in series are driven from rest by the square wave at DRV through R_m plus 1.5 kOhm (the board's 1 kOhm and the switches), exactly between the drive's edges, for the excitation and the hold until PHI1D falls.
 - Integrator. After the release the motional branch is closed by Z_VG, the integrator's input impedance in parallel with C_p. Its natural frequency is the root of L s^2 + (R_m + Z_VG) s + 1/C_m = 0 with Z_VG taken at the ring-down's own frequency, so the pulling is about -Im(Z_VG)/(2 omega L) and the extra damping Re(Z_VG)/(2L). The current splits between C_p and the integrator, and the integrator's transimpedance turns it into VOUT. Z_VG and the transimpedance come from an AC run of the drawn OTA, helper and bank at every code from 90 kHz to 2.2 MHz (`benches/model_integrator.sp`).
 - Release. VOUT starts at the release level that the `drift` bench measures at each code and drifts at its rate. The comparator threshold is the prime's ring-down at the end of its settle, where auto-zero stores it, plus the tap, the residual after auto-zero for the Q counts (`offset`) and the drift of the trip point since auto-zero at the rate that the same bench measures over 1 ms with VOUT held 100 mV below the stored level, where it sits through the excitations.
-- Start after DONE. A measurement started straight after the DONE of another primes on what is left of the last ring-down after the quiet count, which rings through R_m alone while the core sleeps. At the R_m 75 kOhm pins it reads Q as from rest (`q_error_after_done_model`); with a prime 20 us after the last release instead, the model reads Q -23%, -21% and -23% at tt, ss_cold and ff_hot (`q_error_no_quiet_pct`, the CI run of commit 14f7d9c).
+- Start after DONE. A measurement started straight after the DONE of another primes on what is left of the last ring-down after the quiet count, which rings through R_m alone while the core sleeps. At the R_m 75 kOhm pins it reads Q as from rest (`q_error_after_done_model`); with a prime 20 us after the last release instead, the model reads Q -23%, -21% and -23% at tt, ss_cold and ff_hot (`q_error_no_quiet_pct`, the CI run of commit 5c77899).
 - Comparator. Each crossing of the threshold is delayed by the comparator's delay at that slope, read from a run of the drawn comparator with 1 MHz sinusoids of 5 to 640 mV after the same auto-zero (`benches/model_comparator.sp`). Noise is turned into time by the slope at each crossing, from seeded draws.
 - Sequencer. The edges are counted by `daerc/reduction.py`, which applies the sequencer's edge rules and clock quantisation to M, MF, N1 and N2, and the errors are taken against the resonator's own series resonance and Q.
 
-The noise is an estimate from `.noise`, because ngspice's devices are silent in a transient run. It adds the integrator's output noise from 10 kHz at each code (`model_integrator`) and the comparator's preamp noise with its auto-zero loop closed (`benches/model_noise.sp`), which overstates the bandwidth of the open preamp that compares. At CINT = 1 the estimate is 1.71, 1.53 and 2.03 mV rms at tt, ss_cold and ff_hot (model bench, in the CI run of commit 14f7d9c): the comparator's 0.68, 0.85 and 0.65 mV with the integrator's 1.57, 1.28 and 1.92 mV, which include the held VMID's buffer noise. It misses the plan's 1 mV budget, a stretch row. The model's seeded cases carry it as jitter at each crossing, so the f and Q errors above include it.
+The noise is an estimate from `.noise`, because ngspice's devices are silent in a transient run. It adds the integrator's output noise from 10 kHz at each code (`model_integrator`) and the comparator's preamp noise with its auto-zero loop closed (`benches/model_noise.sp`), which overstates the bandwidth of the open preamp that compares. At CINT = 1 the estimate is 1.72, 1.56 and 2.03 mV rms at tt, ss_cold and ff_hot (model bench, in the CI run of commit 5c77899): the comparator's 0.68, 0.90 and 0.66 mV with the integrator's 1.57, 1.28 and 1.92 mV, which include the held VMID's buffer noise. It misses the plan's 1 mV budget, a stretch row. The model's seeded cases carry it as jitter at each crossing, so the f and Q errors above include it.
 
-The model leaves out the comparator's charge into VMID and the integrator's large-signal behaviour. On the short case it gives 431, 496 and 401 ppm at tt, ss_cold and ff_hot, against 724, 762 and 746 ppm from the transistors with the extracted core, so the two are 294, 266 and 345 ppm apart, inside the 400 ppm of `short_model_agreement` (CI run of commit 14f7d9c). The transistors split the two edges far more than the model does (rising and falling periods of -14 and +1462 ppm at tt, -1622 and +3114 ppm at ff_hot). A run of the short deck at ff_hot with its waveforms written out puts about 70 ppm of the gap and most of that split in VMID, which each rising COMP edge kicks by about 0.33 mV and the integrator carries to VOUT 22 times, about 50 ppm in the comparator's in-circuit delay, and the rest in VOUT's own ring-down early in the window (whole-circuit failure notes); none of it is in the model yet.
+The model leaves out the comparator's charge into VMID and the integrator's large-signal behaviour. On the short case it gives 441, 495 and 389 ppm at tt, ss_cold and ff_hot, against 724, 759 and 743 ppm from the transistors with the extracted core, so the two are 283, 263 and 354 ppm apart, inside the 400 ppm of `short_model_agreement` (CI run of commit 5c77899). The transistors split the two edges far more than the model does (rising and falling periods of -45 and +1494 ppm at tt, -1659 and +3145 ppm at ff_hot). A run of the short deck at ff_hot with its waveforms written out puts about 70 ppm of the gap and most of that split in VMID, which each rising COMP edge kicks by about 0.33 mV and the integrator carries to VOUT 22 times, about 50 ppm in the comparator's in-circuit delay, and the rest in VOUT's own ring-down early in the window (whole-circuit failure notes); none of it is in the model yet.
