@@ -96,7 +96,7 @@ XMN1 D2 G2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 
 * lifts G2 to about VDDA - 0.2 V, where a pfet with its gate at VDDA conducts into S.
 * 0.42/0.15 lvt n: G2 sits at XMN1's Vgs, 0.45 to 0.65 V, so its gate at VDDA leaves 0.3 V or
 * more of overdrive at 1.62 V and about 4 kOhm, well under the 1 um D2 half.
-* 0.42/0.15 n, 0.42/0.35 p lvt TGs elsewhere, same as the T-switch, 1 um long on the D2 side
+* D2 half and VMID shunt: 0.42/0.15 n, 0.42/0.35 p lvt TGs as in the T-switch, 1 um long on D2
 XTSN G2 SB S VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTDN S SB D2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XTDP S SBB D2 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

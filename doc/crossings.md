@@ -63,6 +63,17 @@ The supply step is largest at ff_hot, and at 1.62 V it is larger still than at t
 
 At the locked corners the step reads 0.231, 0.221 and 0.291 at tt, ss_cold and ff_hot with the held chain, so the crossing is 9% above the worst locked corner. The held chain does not change this figure, which comes from the string pushing VMID and from the integrator, not from the hold.
 
+## Reference case with Q at ff_hot_lowv
+
+The reference resonator at its datasheet pins with Q read (DIV 50, CINT 2, EXC_LEN 3, SETTLE_LEN 4, N = 64) was run on the whole circuit at ff_hot_lowv by `make ref-q` (`benches/ref_q.sp`, 2 ns step, OTA, helper, C_int bank and comparator extracted, commit e53f19a). It takes about an hour of one core, so it runs outside CI, and the pending list says so.
+
+| Comparator | N1 | N2 | Q error | f error | d_cosim warnings |
+|---|---|---|---|---|---|
+| nfet alone on G2 (commit e53f19a) | 62 | 17 | +2.0% | -36 ppm | 0 |
+| former cell with a TG on G2 | 71 | 19 | +17.8% | -36 ppm | 0 |
+
+The Q limit is the specification's 8%. In CI the crossing is held by `offset_droop_lowv` and `ref_q_error_model_lowv`, which read 0.20 mV and 2.55% on commit 5c77899.
+
 ## Not run at the crossings
 
-The whole-circuit decks (ref, short, testmode, absent) and the mismatch samples were run at the locked corners only. The ss_cold column repeats the locked corner.
+The whole-circuit decks ref, short, testmode and absent and the mismatch samples were run at the locked corners only. The ss_cold column repeats the locked corner.

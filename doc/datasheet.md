@@ -165,6 +165,8 @@ The E, S, M, RTL and routed figures come from `.ci/run` on a clean clone of comm
 | Held VMID droop over 120 ms times C_p/C_int at code 1, worst of the three supply moves, fixed-seed mismatch (thresholds and front end schematics, extracted comparator) (`vmid_hold_droop_mismatch`) | 1 mV max |  |  | 0.0064 to 0.0896 (E, 20 values) |
 | Largest difference of GUARD from HN across the held node's switch junction from auto-zero to the last count, worst of the three supply moves, fixed-seed mismatch (thresholds and front end schematics, extracted comparator) (`vmid_guard_error`) | 0.1 mV max |  |  | 0.00756 to 0.07271 (E, 20 values) |
 
+At ff, 85 C and 1.62 V, a crossing that the specification's range allows and no locked corner holds, the reference case with Q reads N1 62 and N2 17 on the whole circuit, a Q error of +2.0% (`make ref-q`, extracted core, commit e53f19a, run outside CI because it takes about an hour of one core). The comparator's trip point moves by 0.20 mV there over 1 ms below the stored level (`offset_droop_lowv`), and the model reads 2.55% (`ref_q_error_model_lowv`).
+
 One row that gates is missed: `release_level_offset` (100 mV) stands in the pending list with four recorded attempts as out of reach with this architecture; the release budget in the C_int rule above carries the 140 mV instead. Of the stretch rows, which gate nothing, the Q error over Q 200 to 600 (7.1% against 4%), the noise at the comparator (2.0 mV against 1 mV), the OTA gain at 1 MHz at ss_cold (45.6 dB against 46.02) and the OTA offset spread (3.4 mV against 3 mV) are missed.
 
 ## Design notes

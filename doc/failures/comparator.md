@@ -71,10 +71,10 @@ Note that A dips below VSSA when the core wakes at ff_hot. VOUT sleeps at 1.74 V
 ## Second-stage level leaked while the input sat below the threshold
 The reference case with Q read +15.6% at ff, 85 C and 1.62 V (N1 70, N2 19 in a 1 ns run of the whole circuit), against -0.3%, -0.3% and +2.0% at tt, ss_cold and ff_hot. Both taps acted about 10 mV low during the Q counts. The cause was the G2 half of the self-bias switch. Whenever VOUT sits below the stored level, which it does through every excitation and most of each Q ring-down, P goes to VDDA and C2 lifts G2 to about VDDA - 0.2 V. The lvt pfet of that half (0.42/0.35, gate at VDDA while open) then conducts from G2 into S, and the preamp's gain of about 20 refers the lost level to the input. The leak grows as VDDA - VMID shrinks and as the pfet gets faster. Our offset bench missed it because its hold sat only 10 mV below the stored level, where G2 stays near mid-rail, and the whole-circuit decks with Q ran at the locked corners alone.
 
-The offset bench now holds VIN 100 mV below the stored level for its 1 ms hold, and reads the trip points after it on ramps of +-30 mV. On the former cell (extracted) the trip point moved by -5.0, -0.26 and -12.7 mV at tt, ss_cold and ff_hot, all at 1.62 V, and by -5.8 mV at ff_hot at 1.98 V. In the whole circuit at ff, 85 C and 1.62 V with a 4 ns step, the former cell read N1 69 and N2 18, Q +15.6%, and the voltage across C2 fell from -0.02 to -0.35 V between auto-zero and DONE.
+The offset bench now holds VIN 100 mV below the stored level for its 1 ms hold, and reads the trip points after it on ramps of +-30 mV. On the former cell (extracted) the trip point moved by -5.0, -0.26 and -12.7 mV at tt, ss_cold and ff_hot, all at 1.62 V, and by -5.8 mV at ff_hot at 1.98 V. In the whole circuit at ff, 85 C and 1.62 V the former cell read N1 71 and N2 19, Q +17.8%, at the 2 ns step of `make ref-q`, and N1 69 and N2 18, Q +15.6%, at 4 ns, where the voltage across C2 fell from -0.02 to -0.35 V between auto-zero and DONE.
 
 The G2 half is now an nfet alone. G2 rests at XMN1's Vgs, 0.45 to 0.65 V, so the nfet with its gate at VDDA still closes the loop, and its on-resistance of about 4 kOhm is small beside the 1 um D2 half. The auto-zero loop's margins did not move (80.0, 72.7 and 83.1 degrees at tt, ss_cold and ff_hot, `az_loop`, extracted comparator), and over 1 ms 100 mV below the stored level the trip point now moves by -0.004, -0.0001 and +0.20 mV at tt, ss_cold and ff_hot at 1.62 V, and +0.22 mV at ff_hot (`offset`, extracted comparator, runs of the offset bench outside CI). With VIN held 100 mV above instead, G2 sits at about 0.25 V and the move was +0.20 mV at ff_hot and 1.62 V.
 
 The first runs of the new bench read -0.4 to -0.7 mV at every corner, tt included, although the kit's junctions leak far less at 27 C. That was the simulator's gmin, 1 pS across every junction. G2 now has one n+ junction, to VSSA, so gmin discharged it by about 7 mV over the hold; before, the pfet's p+ junction to VDDA had balanced it. With gmin at 1e-16 S the tt run read -0.002 mV. The offset bench therefore sets gmin to 1e-15 S. The whole-circuit decks keep the default, so they still carry that drift of about 0.5 mV at the comparator over a millisecond, in the direction that raises Q.
 
-The reference case with Q at ff, 85 C and 1.62 V (`make ref-q`, whole circuit with the extracted core) now reads N1 62 and N2 17 at its 2 ns step and N1 61 and N2 16 at 4 ns, Q +2.0% both, against the 8% limit. The voltage across C2 stays between -0.02 and -0.09 V from auto-zero to DONE, where the former cell's fell to -0.35 V.
+The reference case with Q at ff, 85 C and 1.62 V (`make ref-q`, whole circuit with the extracted core) now reads N1 62 and N2 17 at its 2 ns step and N1 61 and N2 16 at 4 ns, Q +2.0% both, against the specification's 8%. The voltage across C2 stays between -0.02 and -0.09 V from auto-zero to DONE, where the former cell's fell to -0.35 V.

@@ -62,4 +62,6 @@ The decks run at these steps: ref and absent at 2 ns, short and testmode at 1 ns
 
 Below the chosen steps the digital clock has one more hazard. At 2 ns in the test mode and 4 ns in the absent case, ngspice took back time steps that the co-simulator had already run, and Icarus's shim printed "time reversal". `daerc/cosim_log.py` counts that line as a d_cosim warning, so such a run fails its warnings row.
 
+The reference case with Q (`benches/ref_q.sp`, 1.33 ms to DONE) is not part of `make convergence`. At ff, 85 C and 1.62 V it read N1 61 and N2 16 at 4 ns and N1 62 and N2 17 at 2 ns, the same Q (+2.0%), and f -192 and -36 ppm, one count of M + MF apart. The 4 ns run printed three d_cosim warnings ("XSPICE time is behind vtime"), so the deck runs at 2 ns, the reference deck's step, where it printed none. A 1 ns run was stopped at 584 us after two hours, and its figures were never read.
+
 The first convergence runs set the step with `signoff sim ... --at max_step=`. Four reference runs made that way ended in ERR at 351 us, while the very same run deck passed when ngspice ran it directly (four times) and through `signoff sim` without `--at` (twice). The cause was not found; the convergence run therefore writes a deck copy for each step instead of using `--at`.
