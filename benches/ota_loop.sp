@@ -50,11 +50,13 @@ Rm vg rm1 100k
 Lm rm1 rm2 1.59
 Cm rm2 resp {15.9f*(1-tmode)+1e-21}
 
-* comparator input, C_AZ into the preamp gate held at its auto-zero level
-XCAZ vout caz sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XPRE 0 caz 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Vaz vaz 0 {vdd/2}
-Raz caz vaz 10k
+* The comparator as it loads VOUT through releases and counts: PHIAZ and PHIAZ2 low, so its
+* storage node A floats on C_AZ and VOUT sees C_AZ in series with the preamp gate. It is
+* biased as in the core, 2.5 uA into its IB diode, and its threshold is the 0 mV tap (VMID).
+.include cells/daerc_comparator.spice
+XCMP vdda 0 ibc vdda vout vmid vmid 0 0 comp daerc_comparator
+Ibc vdda ibc 2.5u
+Ccomp comp 0 5f
 
 .control
 set num_threads=1

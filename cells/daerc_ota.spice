@@ -36,6 +36,6 @@ XM4 XM mir VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.5
 XM6 OUT XM VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=3.06 l=0.5 ad=0.887 as=0.887 pd=6.7 ps=6.7 $ 40 uA at 13 uA/um, VSG 0.88 V against XM3's 0.90 V at tt, gm6 0.17 mS, small gate load on XM
 
 * Miller compensation
-XRZ XM cz VSSA sky130_fd_pr__res_high_po_0p35 l=38 $ 109 squares, 36 kOhm, LHP zero 1/(2 pi Cc (Rz - 1/gm6)) near 27 MHz, below the code-7 crossover
-XCC cz OUT sky130_fd_pr__cap_mim_m3_1 w=9.64 l=9.64 $ 2 fF/um2 x 93 um2 = 0.186 pF, 0.194 pF with the 8 fF of its drawn cz route over OUT, for gm1/Cc; top plate on cz, bottom plate and its substrate load on OUT
+XRZ XM cz VSSA sky130_fd_pr__res_high_po_0p35 l=34 $ 97 squares, 32 kOhm: its pole with the ~60 fF on XM, 1/(2 pi Rz C_XM), sits near 80 MHz, above the code-7 crossover; LHP zero 1/(2 pi Cc (Rz - 1/gm6)) near 25 MHz
+XCC cz OUT sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8 $ 2 fF/um2 x 117 um2 = 0.233 pF, 0.241 pF with its cz route, for gm1/Cc: the code-7 crossover in test mode falls from 31-42 to 28-38 MHz over corners and temperature, where the Rz pole costs less phase; top plate on cz, bottom plate and its substrate load on OUT
 .ends daerc_ota

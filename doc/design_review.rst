@@ -438,3 +438,10 @@ made them.
      - serious
      - An nfet alone on G2.
      - ``offset_droop_lowv``; ``make ref-q``
+   * - 4.10
+     - The OTA loop bench loaded VOUT as in auto-zero; counting, with A floating, code 7 in test
+       mode had 40 to 43 deg.
+     - serious
+     - Comparator counting in the bench; Rz 32 kOhm, Cc 0.24 pF: 47 deg minimum, 1.6 dB less gain
+       at 1 MHz.
+     - ``ota_phase_margin_range``

@@ -148,9 +148,9 @@ device ota_sink sky130_fd_pr__nfet_01v8 {w 3 l 2 nf 25 topc 0 botc 1}
 device ota_load sky130_fd_pr__pfet_01v8_lvt {w 2 l 2 nf 10 topc 1 botc 0}
 set second_w 3.06
 device ota_second sky130_fd_pr__pfet_01v8_lvt [list w $second_w l 0.5 nf 1 topc 1 botc 0]
-set rz_length 38
+set rz_length 34
 device ota_rz sky130_fd_pr__res_high_po_0p35 [list l $rz_length]
-set cc_size 9.64
+set cc_size 10.8
 device ota_cc sky130_fd_pr__cap_mim_m3_1 [list w $cc_size l $cc_size]
 
 load daerc_ota -silent

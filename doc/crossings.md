@@ -14,19 +14,19 @@ The locked corners are tt, ss_cold (ss, 1.62 V, -20 C, high res and cap) and ff_
 
 ## Block benches, extracted core
 
-Run on the cells of commit 2ef6542, nominal devices. ss_cold is repeated for comparison.
+Nominal devices; ss_cold is repeated for comparison. The `ota_loop`, `helper_loop`, `drift` and `release_offset` rows come from the OTA with Rz 32 kOhm and Cc 0.24 pF, with the comparator counting as the OTA loop's load (the cells of the commit that made that change); `startup` and `taps` from the cells of commit 2ef6542.
 
 | Bench and figure | Limit | ss_cold | ff_hot_lowv | ss_cold_lowrc | ff_hot_highrc | ss_hot_lowv | ff_cold |
 |---|---|---|---|---|---|---|---|
-| `ota_loop` pm_deg | 45 min | 53.4 | 51.8 | 47.7 | 60.7 | 59.5 | 50.9 |
-| `ota_loop` gain_1mhz_db | | 45.4 | 45.3 | 47.4 | 43.7 | 43.5 | 47.9 |
-| `helper_loop` pm_deg | 45 min | 91.4 | 66.2 | 81.2 | 68.3 | 78.9 | 65.1 |
+| `ota_loop` pm_deg | 45 min | 49.3 | 47.5 | 45.6 | 52.3 | 52.8 | 47.4 |
+| `ota_loop` gain_1mhz_db | | 44.1 | 44.3 | 46.1 | 42.7 | 42.4 | 46.5 |
+| `helper_loop` pm_deg | 45 min | 91.3 | 68.8 | 81.7 | 70.6 | 80.9 | 66.7 |
 | `startup` time_us | 10 max | 0.025 | 0.026 | 0.025 | 0.026 | 0.026 | 0.023 |
-| `drift` uV/us, worst code | 10 (project) | 0.85 | 0.51 | 0.76 | 0.82 | 0.92 | 0.87 |
+| `drift` uV/us, worst code | 10 (project) | 0.85 | 0.54 | 0.76 | 0.84 | 0.95 | 0.87 |
 | `taps` tap_ratio | 4 +- 0.5% | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 | 4.000 |
-| `release_offset` release_max_mv | 100 (pending) | 131 | 139 | 145 | 120 | 133 | 144 |
+| `release_offset` release_max_mv | 100 (pending) | 129 | 139 | 143 | 120 | 133 | 143 |
 
-Every locked loop holds at every crossing. The thinnest margin is the OTA loop at ss_cold_lowrc (47.7 deg), set by low-Vt switches and mirrors that are slow at -20 C. The comparator's benches are in their own section below. The release level misses its 100 mV project row at every crossing, as it does at the locked corners (see the pending list).
+Every locked loop holds at every crossing. The thinnest margin is the OTA loop at ss_cold_lowrc (45.6 deg, code 7 in test mode), set by low-Vt switches and mirrors that are slow at -20 C. The comparator's benches are in their own section below. The release level misses its 100 mV project row at every crossing, as it does at the locked corners (see the pending list).
 
 ## Drawn cells on their own
 

@@ -33,3 +33,12 @@ Fix: daerc_cint now has nfet_01v8_lvt 1/0.15 and pfet_01v8_lvt 4.5/0.35 halves (
 To save bias current, the OTA's reference went from 10 to 2.5 uA, and its diode had to carry a quarter of a unit's current at the units' gate voltage. The first version was two stacks of four 3/2 fingers, 6/8 by its W/L. A stack is weaker than its W/L, because every finger above the first sits on a raised source, so the diode needed 15 mV more than a unit at 10 uA and the copies came out 30% high (tail 49.0 uA, output sink 52.2 uA at tt on the schematic, against 38.1 and 40.3 uA before). A single 6/8 device misses the other way by 22 mV.
 We also found that the schematic did not draw the units as they are drawn. A 6/2 unit is two 3 um fingers, which carry 8.8 uA at the gate voltage where one 6 um device carries 10 uA (narrow-width effect). With a 1:1 diode this did not matter, but a diode of a different shape copies to the drawn fingers. The units are now written as w=6 nf=2, which ngspice models as two 3 um fingers, the same as the extraction.
 The diode is now a stack of four 3/2 fingers beside a stack of three, back to back on IB in the middle of the sink row. At the units' gate voltage they carry 1.09 and 1.48 uA. The copies are within 3.4% of their old values at tt, ss_cold and ff_hot (the table is in `doc/failures/comparator.md`, next to the comparator's). The stack of four sits on the left, so the diode's centroid is half a finger pitch (1.15 um) off the row's centre, which is small against the row's 59 um.
+
+## Loop margin with the comparator counting
+The ota_loop bench loaded VOUT through C_AZ into a gate tied by 10 kOhm to AC ground, which is the comparator in auto-zero. Through releases and counts PHIAZ and PHIAZ2 are low and A floats, so VOUT sees C_AZ in series with the preamp gate, a small load with no loss in it. The 10 kOhm had damped the output: with the drawn comparator counting as the load, the worst case (code 7, test mode, crossover 31 to 42 MHz) fell to 43.4, 42.0 and 40.4 deg at tt, ss_cold and ff_hot (extracted, `signoff sim`), against 55.7, 54.3 and 52.0 before. The bench now instantiates the comparator with both phases low, and the row `ota_phase_margin_range` runs it at 1.62 and 1.98 V and at -20 and 85 C at each corner.
+The margin is set by the pole of Rz with the roughly 60 fF on XM (the pair's drains and XM6's gate), near 70 to 80 MHz, against a crossover of up to 42 MHz; the current is fixed by the 120 uA integrating budget. Runs on the extracted cell at the three corners and both temperatures (worst margin, worst gain at 1 MHz at ss_cold):
+- Rz alone (Cc 0.194 pF): l 50 um gave 38.5 deg, l 30 um 37.8 deg, l 24 um 34.1 deg; l 38 um stays at 40.1 deg. Rz is at its best, since a smaller one moves the zero up and a larger one moves its own pole down.
+- XM6 wider, same current (4.5 and 6 um): 38.2 and 34.7 deg. The gain in gm6 is lost to XM6's gate on XM. Narrower (2.5 um): 39.8 deg.
+- Cc larger: 10.1 um square 42.8 deg (45.1 dB); with Rz l 30 um 41.0 deg. 10.6 um with l 30, 28 and 26 um: 44.4, 43.3 and 42.0 deg (44.4 dB).
+- Cc 11.0 um with Rz l 30, 32 and 34 um: 47.0, 47.8 and 48.4 deg (43.85 dB); Cc 10.8 um with l 32 and 34 um: 46.5 and 47.1 deg (44.13 dB).
+Chosen: Rz l 34 um (32 kOhm) and Cc 10.8 um square (0.241 pF with its route), which lowers the crossover at code 7 in test mode to 28 to 38 MHz. The layout takes both from its two parameters; DRC and LVS pass (3790.5 um2). Worst margin 47.1 deg over the three corners at both supplies and temperatures, 45.6 deg at ss_cold_lowrc (crossings document). The cost is 1.6 dB of gain at 1 MHz: the stretch row `ota_gain_bandwidth` moves from 45.6 to 44.0 dB at ss_cold against 46.02 dB (3.6% of the figure in its own unit; as a gain-bandwidth, 17% lower), and `ota_gain_at_swing` from 42.7 to 41.1 dB against 40 dB. The release level with forced offset moves from 134.4 to 134.5 mV at ff_hot, the helper loop keeps 61 deg or more.

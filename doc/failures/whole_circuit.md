@@ -65,3 +65,9 @@ Below the chosen steps the digital clock has one more hazard. At 2 ns in the tes
 The reference case with Q (`benches/ref_q.sp`, 1.33 ms to DONE) is not part of `make convergence`. At ff, 85 C and 1.62 V it read N1 61 and N2 16 at 4 ns and N1 62 and N2 17 at 2 ns, the same Q (+2.0%), and f -192 and -36 ppm, one count of M + MF apart. The 4 ns run printed three d_cosim warnings ("XSPICE time is behind vtime"), so the deck runs at 2 ns, the reference deck's step, where it printed none. A 1 ns run was stopped at 584 us after two hours, and its figures were never read.
 
 The first convergence runs set the step with `signoff sim ... --at max_step=`. Four reference runs made that way ended in ERR at 351 us, while the very same run deck passed when ngspice ran it directly (four times) and through `signoff sim` without `--at` (twice). The cause was not found; the convergence run therefore writes a deck copy for each step instead of using `--at`.
+
+## Test mode stopped by its time limit in CI
+The CI run of commit 5c77899 on another machine stopped the test-mode deck at its 40-minute limit at all three corners, and the whole run failed after 70 minutes. Alone on this machine, with six other simulations beside it, one run at tt took 1341 s of CPU (ref 1098 s, short 965 s with its block runs, absent 354 s; commit 7d8381f), so the former limits were less than twice the deck's own time. The limits are now 60 minutes for the test mode and the reference case and 45 for the short case. A 2 ns step in the test mode would halve its time, but a run at ff_hot printed "time reversal" in the Icarus shim at 87.6 us, as the convergence run had, so the deck stays at 1 ns.
+
+## One short-case run in ten ended in ERR
+Of ten runs of the short case at tt from identical files (deck, netlists, sequencer image, ngspice settings), one ended with ERR at 159.4 us: after the release the sequencer saw no COMP edge, where the other nine read the same counts as CI (period error 724.2 ppm, M 799, count error -0.3). The failing run had six other simulations beside it; six of the passing ones ran six at a time, two side by side and one in the CI run of commit 5c77899. Nothing in its log differs before the release. The cause was not found; its waveforms were not kept. A run that fails this way fails its row in CI rather than passing.
