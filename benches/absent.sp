@@ -1,7 +1,7 @@
 DAERC with the resonator absent, RES_P and RES_N open, whole circuit
 .param tmode=0 qen=0 nsel=0 div=50 exc_len=0 settle_len=0 cint=1
-* maximum step from the convergence run, whole-circuit failure notes
-.param max_step=2n
+* 1 ns: at 2 ns the Icarus shim reported a time reversal at ff_hot (whole-circuit failure notes)
+.param max_step=1n
 .include benches/whole.inc
 
 * No resonator and no C_p. The frequency count must end with ERR high, whether the

@@ -36,7 +36,7 @@ The analog core sleeps between readings. START wakes it, the sequencer waits 20 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 5c77899 with an empty HOME. It was green and took 66 min 11 s on 8 cores and 392 min of CPU (user 23,317 s, sys 207 s), with three whole-circuit runs of the reference case with Q beside it at low priority for its whole length. That load slowed every deck about threefold (the absent deck took 384 to 434 s against 127 s alone in the convergence run), so these times say little of an unloaded run, and both miss the targets of 20 minutes and 120 CPU minutes, which stand in the pending list. The test-mode, reference and short decks take most of it. E marks transistors in ngspice with the OTA, helper, C_int bank and comparator as their extracted layouts and the bias tree, thresholds and front end as schematics; M the model with its parameters from those block runs; RTL and routed the sequencer in Icarus and through the stock OpenROAD flow. `signoff/daerc.toml` ended SIGNOFF OPEN, with its one failing row (`release_level_offset`, 128 to 134 mV against 100 mV) on the pending list, and 4 of 4 planted faults caught; the four drawn cells' configurations ended SIGNOFF PASS. The datasheet has every row.
+The figures below come from `.ci/run` on a clean clone of commit b03f1f5 with an empty HOME and nothing else on the 8-core machine: it took 81 min 30 s and 492 min of CPU (user 29,259 s, sys 252 s), both over the targets of 20 minutes and 120 CPU minutes in the pending list, and it failed (exit 2) on one row. The absent-resonator deck at ff_hot printed two "time reversal" errors from the Icarus shim at 58.05 us, at its former 2 ns step, so `absent_resonator_err` gave no value there; the deck now runs at 1 ns (whole-circuit failure notes) and that row's figures below come from `signoff sim` runs of it at the three corners, not from a CI run. E marks transistors in ngspice with the OTA, helper, C_int bank and comparator as their extracted layouts and the bias tree, thresholds and front end as schematics; M the model with its parameters from those block runs; RTL and routed the sequencer in Icarus and through the stock OpenROAD flow. Apart from that row, `signoff/daerc.toml` passed every row but `release_level_offset` (128 to 135 mV against 100 mV, on the pending list), and 4 of 4 planted faults were caught; the four drawn cells' configurations ended SIGNOFF PASS. The datasheet has every row.
 
 The whole circuit's clock is made in the digital domain, so the analog step no longer follows a 50 MHz source. Side by side on one machine the short deck's ngspice run took 765 s with the former PULSE clock and default step, and 360 s with the digital clock at its 1 ns step (2.1 times faster). Each deck's step comes from `make convergence`, recorded in `doc/failures/whole_circuit.md`.
 
@@ -46,17 +46,17 @@ The whole circuit's clock is made in the digital domain, so the analog step no l
 | Frequency error of one measurement, reference case, N = 64, at every corner (`ref_f_error_corners`) | -1500 to 1500 ppm | -36.07 (E) | -192.4 (E) | -36.07 (E) |
 | Mean analog supply current over a measurement (`supply_current`) | 180 uA max | 123.1 (E) |  |  |
 | Mean VDDA current over the frequency count of the reference case, integrator released and comparator counting (`integrating_current`) | 120 uA max | 118.6 (E) |  |  |
-| Comparator period error against series resonance over 16 cycles, short case, extracted core (`short_period_error`) | -1200 to 1200 ppm | 724.2 (E) | 758.6 (E) | 743 (E) |
-| Sequencer count of the short case against the comparator's own edges (`short_count`) | -1 to 1 counts | -0.3 (E) | 0.1725 (E) | 0.185 (E) |
-| Model against transistors on the short-case period error (`short_model_agreement`) | 400 ppm max | 283.1 (M) | 263.4 (M) | 353.8 (M) |
+| Comparator period error against series resonance over 16 cycles, short case, extracted core (`short_period_error`) | -1200 to 1200 ppm | 714.9 (E) | 746.1 (E) | 739.9 (E) |
+| Sequencer count of the short case against the comparator's own edges (`short_count`) | -1 to 1 counts | -0.2925 (E) | -0.3175 (E) | 0.1875 (E) |
+| Model against transistors on the short-case period error (`short_model_agreement`) | 400 ppm max | 298.6 (M) | 275.3 (M) | 380 (M) |
 | Test-mode M for a 1 MHz tone at N = 16 (`testmode_m`) | 799 to 801 counts | 800 (E) | 800 (E) | 799 to 800 (E, 2 values) |
 | Residual at the 0 mV tap after auto-zero, fixed-seed mismatch (`residual_after_az`) | -3 to 3 mV | -0.2159 to -0.1094 (E, 20 values) |  |  |
-| Integrator OTA loop phase margin, worst over C_int codes and modes (`ota_phase_margin`) | 45 deg min | 55.73 (E) | 54.33 (E) | 51.96 (E) |
-| Helper precharge loop phase margin, worst over C_int codes (`helper_phase_margin`) | 45 deg min | 72.65 (E) | 90.87 (E) | 58.59 (E) |
+| Integrator OTA loop phase margin, worst over C_int codes and modes (`ota_phase_margin`) | 45 deg min | 50.68 (E) | 49.29 (E) | 47.13 (E) |
+| Helper precharge loop phase margin, worst over C_int codes (`helper_phase_margin`) | 45 deg min | 74.09 (E) | 91.34 (E) | 61.2 (E) |
 | Comparator preamp loop phase margin during auto-zero (`az_phase_margin`) | 45 deg min | 80.03 (E) | 72.7 (E) | 83.14 (E) |
 | Bias tree start-up to 95% of every branch current (`bias_startup`) | 10 us max | 0.03062 (E) | 0.02984 (E) | 0.02249 (E) |
-| Change of VOUT - VTH at T0 per mV of a 10 mV VDDA step after auto-zero, code 1, drift before the step removed (`supply_step_rejection`) | 1 mV/mV max | 0.2305 (E) | 0.2215 (E) | 0.2883 (E) |
-| Amplitude of VOUT - VTH at T0 per mV of 1 MHz VDDA ripple after auto-zero, code 1, resonator at rest (`supply_ripple_rejection`) | 3 mV/mV max | 0.112 (E) | 0.1009 (E) | 0.1194 (E) |
+| Change of VOUT - VTH at T0 per mV of a 10 mV VDDA step after auto-zero, code 1, drift before the step removed (`supply_step_rejection`) | 1 mV/mV max | 0.2306 (E) | 0.2214 (E) | 0.2918 (E) |
+| Amplitude of VOUT - VTH at T0 per mV of 1 MHz VDDA ripple after auto-zero, code 1, resonator at rest (`supply_ripple_rejection`) | 3 mV/mV max | 0.1395 (E) | 0.1307 (E) | 0.1462 (E) |
 | Droop of the held VMID over 120 ms, the longest auto-zero to last count at DIV 500 and EXC_LEN = SETTLE_LEN = 7, times C_p/C_int at code 1, worst of a +15 mV, a -15 mV and no VDDA move after HOLD; the budget is at ff_hot (`vmid_hold_droop`) | 1 mV max | 0.0064 (E) | 0.0064 (E) | 0.01493 (E) |
 | Held VMID droop over 120 ms times C_p/C_int at code 1, worst of the three supply moves, fixed-seed mismatch (`vmid_hold_droop_mismatch`) | 1 mV max |  |  | 0.0064 to 0.0896 (E, 20 values) |
 | Largest |GUARD - HN| across the held node's switch junction from auto-zero to the last count, worst of the three supply moves, fixed-seed mismatch (`vmid_guard_error`) | 0.1 mV max |  |  | 0.00756 to 0.07271 (E, 20 values) |
@@ -65,14 +65,14 @@ The whole circuit's clock is made in the digital domain, so the analog step no l
 | COMP edges from 1 us after AON falls to the end of a 50 ms sleep, whole core (`comp_edges_asleep`) | 0 edges max | 0 (E) | 0 (E) | 0 (E) |
 | Move of the comparator's trip point over 1 ms of hold 100 mV below the stored level after auto-zero, mean of a rising and a falling ramp (`offset_droop`) | -1 to 1 mV |  |  | 0.2165 (E) |
 | The same at ff, 85 C and 1.62 V (`offset_droop_lowv`) | -1 to 1 mV |  |  | 0.2019 (E) |
-| AON to VMID and VOUT within 0.1 mV and every bias branch within 1% of final, whole core as load (`wake_time`) | 20 us max | 9.911 (E) | 12.36 (E) | 9.632 (E) |
+| AON to VMID and VOUT within 0.1 mV and every bias branch within 1% of final, whole core as load (`wake_time`) | 20 us max | 9.916 (E) | 12.36 (E) | 9.634 (E) |
 | ERR high at the end of a measurement with RES_P and RES_N open (`absent_resonator_err`) | 1 flag min | 1 (E) | 1 (E) | 1 (E) |
-| OTA gain at 1 MHz with VOUT at either edge of the swing that the C_int rule allows, code-7 load (`ota_gain_at_swing`) | 40 dB min |  | 42.7 (E) |  |
-| Frequency error, reference case, N = 64, best C_int code (`ref_f_error_model`) | 1500 ppm max | 192.4 (M) | 192.4 (M) | 192.4 (M) |
-| Q error, reference case (`ref_q_error_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
-| Q error, reference case, ff at 85 C and 1.62 V, block runs at that crossing (`ref_q_error_model_lowv`) | 8 % max |  |  | 2.55 (M) |
-| Frequency error at 1 MHz over R_m 50 to 500 kOhm, each at its best C_int code (`rm_f_error_model`) | 2000 ppm max | 1248 (M) | 1248 (M) | 625.4 (M) |
-| Q error of a measurement started straight after the DONE of another, 1 MHz, Q 100, R_m 75 kOhm at its datasheet pins, worst of 10 seeds (`q_error_after_done_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
+| OTA gain at 1 MHz with VOUT at either edge of the swing that the C_int rule allows, code-7 load (`ota_gain_at_swing`) | 40 dB min |  | 41.15 (E) |  |
+| Frequency error, reference case, N = 64, best C_int code (`ref_f_error_model`) | 1500 ppm max | 192.4 (M) | 348.8 (M) | 348.8 (M) |
+| Q error, reference case (`ref_q_error_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 4.82 (M) |
+| Q error, reference case, ff at 85 C and 1.62 V, block runs at that crossing (`ref_q_error_model_lowv`) | 8 % max |  |  | 4.82 (M) |
+| Frequency error at 1 MHz over R_m 50 to 500 kOhm, each at its best C_int code (`rm_f_error_model`) | 2000 ppm max | 312.4 (M) | 312.4 (M) | 312.4 (M) |
+| Q error of a measurement started straight after the DONE of another, 1 MHz, Q 100, R_m 75 kOhm at its datasheet pins, worst of 10 seeds (`q_error_after_done_model`) | 8 % max | 4.82 (M) | 2.55 (M) | 4.82 (M) |
 | Self-checking sequencer bench around the model (`sequencer_bench`) | 0 failures max | 0 (RTL) |  |  |
 | Outputs unknown after reset in Icarus (`sequencer_reset`) | 0 outputs max | 0 (RTL) |  |  |
 | Routed sequencer on sky130_fd_sc_hd, router violations (`sequencer_routing`) | 0 violations max | 0 (routed) |  |  |

@@ -66,14 +66,14 @@ At 1 MHz and Q 100 the rules give the following. Q is read up to 200 kOhm of thi
 
 | R_m | C_int code | EXC_LEN | SETTLE_LEN | N | ring-down | Q read |
 |---|---|---|---|---|---|---|
-| 50 kOhm | 3 | 2 | 4 | 64 | 349.2 mV | yes |
-| 75 kOhm | 2 | 2 | 4 | 64 | 352.9 mV | yes |
-| 100 kOhm | 2 | 3 | 4 | 64 | 300.2 mV | yes |
-| 150 kOhm | 1 | 2 | 4 | 64 | 352.5 mV | yes |
-| 200 kOhm | 1 | 3 | 4 | 64 | 299.8 mV | yes |
-| 300 kOhm | 1 | 3 | 4 | 64 | 200.3 mV | no |
-| 400 kOhm | 1 | 3 | 4 | 16 | 150.4 mV | no |
-| 500 kOhm | 1 | 3 | 4 | 16 | 120.4 mV | no |
+| 50 kOhm | 3 | 2 | 4 | 64 | 348.8 mV | yes |
+| 75 kOhm | 2 | 2 | 4 | 64 | 351.7 mV | yes |
+| 100 kOhm | 2 | 3 | 4 | 64 | 299.2 mV | yes |
+| 150 kOhm | 1 | 2 | 4 | 64 | 347.6 mV | yes |
+| 200 kOhm | 1 | 3 | 4 | 64 | 295.7 mV | yes |
+| 300 kOhm | 1 | 3 | 4 | 64 | 197.6 mV | no |
+| 400 kOhm | 1 | 3 | 4 | 16 | 148.4 mV | no |
+| 500 kOhm | 1 | 3 | 4 | 16 | 118.8 mV | no |
 
 The ring-down is the model's amplitude at the frequency release at tt, from the model bench's R_m sweep in the CI run of commit 5c77899; the pins do not depend on the corner, because the swing rule takes the lowest supply and the Q rule the highest supply and MIM capacitance. The table is printed by `python3 doc/tables.py` from that run's folder, and a model run at tt with this Q rule prints the same table.
 
@@ -109,65 +109,66 @@ Every row of the specification and of the project's configuration, at each corne
 - M: the model, with its parameters from block runs on the E netlist at the same corner;
 - RTL: the sequencer in Icarus, or alone in d_cosim; routed: the sequencer through the stock OpenROAD flow (`flow/run.sh`), with setup timed at the slow Liberty corner and hold at the fast one; both run under signoff at one corner.
 
-The E, S, M, RTL and routed figures come from `.ci/run` on a clean clone of commit 5c77899 with an empty HOME (66 min 11 s on 8 cores, faults included, with three whole-circuit runs of the reference case beside it at low priority). Ranges are over 20 fixed-seed mismatch samples, or over the two tones of the test mode. The table is printed by `python3 doc/tables.py build/signoff/daerc`.
+The E, S, M, RTL and routed figures come from `.ci/run` on a clean clone of commit b03f1f5 with an empty HOME (81 min 30 s on 8 cores, faults included, nothing else on the machine). That run failed on `absent_resonator_err` at ff_hot, where the deck at its former 2 ns step stopped on a time reversal in the Icarus shim; its figures in the table come from `signoff sim` runs of the deck at 1 ns on commit b03f1f5 with that change, at the three corners. Ranges are over 20 fixed-seed mismatch samples, or over the two tones of the test mode. The table is printed by `python3 doc/tables.py build/signoff/daerc`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Comparator period error against series resonance over 16 cycles, short case, extracted core (transistors) (`short_period_error`) | -1200 to 1200 ppm | 724.2 (E) | 758.6 (E) | 743 (E) |
-| Sequencer count of the short case against the comparator's own edges (transistors) (`short_count`) | -1 to 1 counts | -0.3 (E) | 0.1725 (E) | 0.185 (E) |
+| Comparator period error against series resonance over 16 cycles, short case, extracted core (transistors) (`short_period_error`) | -1200 to 1200 ppm | 714.9 (E) | 746.1 (E) | 739.9 (E) |
+| Sequencer count of the short case against the comparator's own edges (transistors) (`short_count`) | -1 to 1 counts | -0.2925 (E) | -0.3175 (E) | 0.1875 (E) |
 | Test-mode M for a 1 MHz tone at N = 16 (transistors) (`testmode_m`) | 799 to 801 counts | 800 (E) | 800 (E) | 799 to 800 (E, 2 values) |
 | Frequency error of one measurement, reference case, N = 64 (transistors) (`ref_f_error`) | -1500 to 1500 ppm | -36.07 (E) |  |  |
 | Mean analog supply current over a measurement (transistors) (`supply_current`) | 180 uA max | 123.1 (E) |  |  |
 | Residual at the 0 mV tap after auto-zero, fixed-seed mismatch (extracted) (`residual_after_az`) | -3 to 3 mV | -0.2159 to -0.1094 (E, 20 values) |  |  |
 | Residual at the 0 mV tap after auto-zero, nominal devices at every corner (extracted) (`residual_after_az_corners`) | -3 to 3 mV | -0.1811 (E) | 0.0594 (E) | -0.381 (E) |
 | Comparator offset before auto-zero, fixed-seed mismatch (reported) (`offset_before_az`) | none, reported, stretch | 6.52 to 24.71 (E, 20 values) |  |  |
-| Integrator OTA loop phase margin, worst over C_int codes and modes (`ota_phase_margin`) | 45 deg min | 55.73 (E) | 54.33 (E) | 51.96 (E) |
-| Helper precharge loop phase margin, worst over C_int codes (`helper_phase_margin`) | 45 deg min | 72.65 (E) | 90.87 (E) | 58.59 (E) |
+| Integrator OTA loop phase margin, worst over C_int codes and modes (`ota_phase_margin`) | 45 deg min | 50.68 (E) | 49.29 (E) | 47.13 (E) |
+| Helper precharge loop phase margin, worst over C_int codes (`helper_phase_margin`) | 45 deg min | 74.09 (E) | 91.34 (E) | 61.2 (E) |
 | Comparator preamp loop phase margin during auto-zero (`az_phase_margin`) | 45 deg min | 80.03 (E) | 72.7 (E) | 83.14 (E) |
 | Bias tree start-up to 95% of every branch current (`bias_startup`) | 10 us max | 0.03062 (E) | 0.02984 (E) | 0.02249 (E) |
-| Frequency error, reference case, N = 64, best C_int code (model) (`ref_f_error_model`) | 1500 ppm max | 192.4 (M) | 192.4 (M) | 192.4 (M) |
-| Frequency error, reference case, stretch (model) (`ref_f_error_model_stretch`) | 1000 ppm max, stretch | 192.4 (M) | 192.4 (M) | 192.4 (M) |
-| Q error, reference case (model) (`ref_q_error_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
-| Q error over Q 200 to 600, stretch (model) (`high_q_error_model_stretch`) | 4 % max, stretch | 6.18 (M) | 5.73 (M) | 7.09 (M) |
-| Frequency error at 1 MHz over R_m 50 to 500 kOhm, each at its best C_int code (model) (`rm_f_error_model`) | 2000 ppm max | 1248 (M) | 1248 (M) | 625.4 (M) |
-| Model against transistors on the short-case period error (`short_model_agreement`) | 400 ppm max | 283.1 (M) | 263.4 (M) | 353.8 (M) |
+| Frequency error, reference case, N = 64, best C_int code (model) (`ref_f_error_model`) | 1500 ppm max | 192.4 (M) | 348.8 (M) | 348.8 (M) |
+| Frequency error, reference case, stretch (model) (`ref_f_error_model_stretch`) | 1000 ppm max, stretch | 192.4 (M) | 348.8 (M) | 348.8 (M) |
+| Q error, reference case (model) (`ref_q_error_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 4.82 (M) |
+| Q error over Q 200 to 600, stretch (model) (`high_q_error_model_stretch`) | 4 % max, stretch | 7.09 (M) | 6.63 (M) | 7.54 (M) |
+| Frequency error at 1 MHz over R_m 50 to 500 kOhm, each at its best C_int code (model) (`rm_f_error_model`) | 2000 ppm max | 312.4 (M) | 312.4 (M) | 312.4 (M) |
+| Model against transistors on the short-case period error (`short_model_agreement`) | 400 ppm max | 298.6 (M) | 275.3 (M) | 380 (M) |
 | Self-checking sequencer bench around the model (`sequencer_bench`) | 0 failures max | 0 (RTL) |  |  |
 | Outputs unknown after reset in Icarus (`sequencer_reset`) | 0 outputs max | 0 (RTL) |  |  |
 | Routed sequencer on sky130_fd_sc_hd, router violations (`sequencer_routing`) | 0 violations max | 0 (routed) |  |  |
 | Worst setup slack at 50 MHz, slow and fast corners, 5% derate (`sequencer_setup_slack`) | 0 ns min | 6.431 (routed) |  |  |
 | Worst hold slack, slow and fast corners, 5% derate (`sequencer_hold_slack`) | 0 ns min | 0.211 (routed) |  |  |
-| Release level with +-3 mV forced OTA offset, precharge and release (extracted OTA, helper and bank) (`release_level_offset`) | 100 mV max | 127.6 (E) | 128.8 (E) | 134.4 (E) |
+| Release level with +-3 mV forced OTA offset, precharge and release (extracted OTA, helper and bank) (`release_level_offset`) | 100 mV max | 127.6 (E) | 128.9 (E) | 134.5 (E) |
 | d_cosim warnings of a co-simulation out of step with the analog time steps, short case (transistors) (`short_cosim_warnings`) | 0 warnings max | 0 (E) | 0 (E) | 0 (E) |
 | d_cosim warnings, test mode (transistors) (`testmode_cosim_warnings`) | 0 warnings max | 0 (E) | 0 (E) | 0 (E) |
 | d_cosim warnings, reference case (transistors) (`ref_cosim_warnings`) | 0 warnings max | 0 (E) | 0 (E) | 0 (E) |
 | Frequency error of one measurement, reference case, N = 64, at every corner (transistors) (`ref_f_error_corners`) | -1500 to 1500 ppm | -36.07 (E) | -192.4 (E) | -36.07 (E) |
-| Q error, reference case, ff at 85 C and 1.62 V, block runs at that crossing (model) (`ref_q_error_model_lowv`) | 8 % max |  |  | 2.55 (M) |
+| Q error, reference case, ff at 85 C and 1.62 V, block runs at that crossing (model) (`ref_q_error_model_lowv`) | 8 % max |  |  | 4.82 (M) |
 | M over 16 periods of a 1.0009 MHz comparator stand-in through d_cosim (`cosim_smoke_count`) | 799 to 801 counts | 800 (RTL) |  |  |
-| VOUT drift with the resonator at rest after release, worst over C_int codes (extracted OTA, helper and bank) (`integrator_drift`) | -10 to 10 uV/us | 1.052 (E) | 0.8485 (E) | 1.063 (E) |
+| VOUT drift with the resonator at rest after release, worst over C_int codes (extracted OTA, helper and bank) (`integrator_drift`) | -10 to 10 uV/us | 1.051 (E) | 0.848 (E) | 1.062 (E) |
 | T200 over T50, both above VMID through the mux, fixed-seed mismatch; the Q formula takes ln 4 (schematic) (`tap_ratio`) | 3.98 to 4.02 ratio | 3.99 to 4.01 (S, 20 values) |  |  |
-| OTA gain at 1 MHz with the code-7 load; 46 dB is the plan's 200 MHz gain-bandwidth (extracted OTA) (`ota_gain_bandwidth`) | 46.02 dB min, stretch | 46.14 (E) | 45.62 (E) | 46.24 (E) |
+| Integrator OTA loop phase margin, worst over C_int codes and modes, comparator counting with A floating on C_AZ, at both ends of the supply and temperature range (extracted OTA, helper, bank and comparator) (`ota_phase_margin_range`) | 45 deg min | 49.41 to 50.73 (E, 4 values) | 49.29 to 52.75 (E, 4 values) | 47.13 to 47.63 (E, 4 values) |
+| OTA gain at 1 MHz with the code-7 load; 46 dB is the plan's 200 MHz gain-bandwidth (extracted OTA) (`ota_gain_bandwidth`) | 46.02 dB min, stretch | 44.48 (E) | 43.98 (E) | 44.62 (E) |
 | OTA input offset, 3 sigma about the mean over 20 fixed-seed samples; 3 mV is the plan's budget (extracted OTA) (`ota_offset_spread`) | 3 mV max, stretch | -3.81 (E, 3sigma of 20 samples) |  |  |
-| Swing left at the ring-down's peak, reference amplitude at code 1, with the OTA and helper mismatch (extracted OTA, helper and bank) (`release_headroom_code1`) | 0 mV min, stretch |  | 2.905 to 133.7 (E, 20 values) |  |
-| Noise at the comparator input at CINT = 1, integrator from 10 kHz and the comparator's preamp, rms; 1 mV is the plan's budget (.noise estimate) (`noise_at_comparator`) | 1 mV max, stretch | 1.715 (M) | 1.559 (M) | 2.031 (M) |
+| Swing left at the ring-down's peak, reference amplitude at code 1, with the OTA and helper mismatch (extracted OTA, helper and bank) (`release_headroom_code1`) | 0 mV min, stretch |  | 2.859 to 133.7 (E, 20 values) |  |
+| Noise at the comparator input at CINT = 1, integrator from 10 kHz and the comparator's preamp, rms; 1 mV is the plan's budget (.noise estimate) (`noise_at_comparator`) | 1 mV max, stretch | 1.624 (M) | 1.495 (M) | 1.916 (M) |
 | ERR high at the end of a measurement with RES_P and RES_N open (transistors) (`absent_resonator_err`) | 1 flag min | 1 (E) | 1 (E) | 1 (E) |
-| OTA gain at 1 MHz with VOUT at either edge of the swing that the C_int rule allows, code-7 load (extracted OTA) (`ota_gain_at_swing`) | 40 dB min |  | 42.7 (E) |  |
-| Q error of a measurement started straight after the DONE of another, 1 MHz, Q 100, R_m 75 kOhm at its datasheet pins, worst of 10 seeds (model) (`q_error_after_done_model`) | 8 % max | 2.55 (M) | 2.55 (M) | 2.55 (M) |
+| OTA gain at 1 MHz with VOUT at either edge of the swing that the C_int rule allows, code-7 load (extracted OTA) (`ota_gain_at_swing`) | 40 dB min |  | 41.15 (E) |  |
+| Q error of a measurement started straight after the DONE of another, 1 MHz, Q 100, R_m 75 kOhm at its datasheet pins, worst of 10 seeds (model) (`q_error_after_done_model`) | 8 % max | 4.82 (M) | 2.55 (M) | 4.82 (M) |
 | Mean VDDA current over the frequency count of the reference case, integrator released and comparator counting (transistors) (`integrating_current`) | 120 uA max | 118.6 (E) |  |  |
 | VDDA current with EN high and AON low, whole core, bench IBIAS sink connected (transistors) (`standby_current`) | 1 uA max | 0.00252 (E) |  |  |
 | VDDA current with AON low at every corner, printed against the typical corner's limit (transistors) (`standby_current_corners`) | 1 uA max, stretch | 0.00252 (E) | 0.000394 (E) | 0.326 (E) |
-| AON to VMID and VOUT within 0.1 mV and every bias branch within 1% of final, whole core as load (transistors) (`wake_time`) | 20 us max | 9.911 (E) | 12.36 (E) | 9.632 (E) |
+| AON to VMID and VOUT within 0.1 mV and every bias branch within 1% of final, whole core as load (transistors) (`wake_time`) | 20 us max | 9.916 (E) | 12.36 (E) | 9.634 (E) |
 | Move of the comparator's trip point over 1 ms of hold 100 mV below the stored level after auto-zero, mean of a rising and a falling ramp (extracted comparator) (`offset_droop`) | -1 to 1 mV |  |  | 0.2165 (E) |
 | Move of the comparator's trip point over 1 ms of hold 100 mV below the stored level after auto-zero, ff at 85 C and 1.62 V (extracted comparator) (`offset_droop_lowv`) | -1 to 1 mV |  |  | 0.2019 (E) |
 | COMP edges from 1 us after AON falls to the end of a 50 ms sleep, whole core (transistors) (`comp_edges_asleep`) | 0 edges max | 0 (E) | 0 (E) | 0 (E) |
-| Change of VOUT - VTH at T0 per mV of a 10 mV VDDA step after auto-zero, code 1, drift before the step removed (extracted OTA, helper, bank and comparator; bias, thresholds and front end schematics) (`supply_step_rejection`) | 1 mV/mV max | 0.2305 (E) | 0.2215 (E) | 0.2883 (E) |
-| Amplitude of VOUT - VTH at T0 per mV of 1 MHz VDDA ripple after auto-zero, code 1, resonator at rest (extracted OTA, helper, bank and comparator; bias, thresholds and front end schematics) (`supply_ripple_rejection`) | 3 mV/mV max | 0.112 (E) | 0.1009 (E) | 0.1194 (E) |
+| Change of VOUT - VTH at T0 per mV of a 10 mV VDDA step after auto-zero, code 1, drift before the step removed (extracted OTA, helper, bank and comparator; bias, thresholds and front end schematics) (`supply_step_rejection`) | 1 mV/mV max | 0.2306 (E) | 0.2214 (E) | 0.2918 (E) |
+| Amplitude of VOUT - VTH at T0 per mV of 1 MHz VDDA ripple after auto-zero, code 1, resonator at rest (extracted OTA, helper, bank and comparator; bias, thresholds and front end schematics) (`supply_ripple_rejection`) | 3 mV/mV max | 0.1395 (E) | 0.1307 (E) | 0.1462 (E) |
 | Droop of the held VMID over 120 ms, the longest auto-zero to last count at DIV 500 and EXC_LEN = SETTLE_LEN = 7, times C_p/C_int at code 1, worst of a +15 mV, a -15 mV and no VDDA move after HOLD; the budget is at ff_hot (thresholds and front end schematics, extracted comparator) (`vmid_hold_droop`) | 1 mV max | 0.0064 (E) | 0.0064 (E) | 0.01493 (E) |
 | Held VMID droop over 120 ms times C_p/C_int at code 1, worst of the three supply moves, fixed-seed mismatch (thresholds and front end schematics, extracted comparator) (`vmid_hold_droop_mismatch`) | 1 mV max |  |  | 0.0064 to 0.0896 (E, 20 values) |
 | Largest difference of GUARD from HN across the held node's switch junction from auto-zero to the last count, worst of the three supply moves, fixed-seed mismatch (thresholds and front end schematics, extracted comparator) (`vmid_guard_error`) | 0.1 mV max |  |  | 0.00756 to 0.07271 (E, 20 values) |
 
 At ff, 85 C and 1.62 V, a crossing that the specification's range allows and no locked corner holds, the reference case with Q reads N1 62 and N2 17 on the whole circuit, a Q error of +2.0% (`make ref-q`, extracted core, commit e53f19a, run outside CI because it takes about an hour of one core). The comparator's trip point moves by 0.20 mV there over 1 ms below the stored level (`offset_droop_lowv`), and the model reads 2.55% (`ref_q_error_model_lowv`).
 
-One row that gates is missed: `release_level_offset` (100 mV) stands in the pending list with four recorded attempts as out of reach with this architecture; the release budget in the C_int rule above carries the 140 mV instead. Of the stretch rows, which gate nothing, the Q error over Q 200 to 600 (7.1% against 4%), the noise at the comparator (2.0 mV against 1 mV), the OTA gain at 1 MHz at ss_cold (45.6 dB against 46.02) and the OTA offset spread (3.4 mV against 3 mV) are missed.
+One row that gates is missed: `release_level_offset` (100 mV) stands in the pending list with four recorded attempts as out of reach with this architecture; the release budget in the C_int rule above carries the 140 mV instead. Of the stretch rows, which gate nothing, the Q error over Q 200 to 600 (7.5% against 4%), the noise at the comparator (1.9 mV against 1 mV), the OTA gain at 1 MHz at ss_cold (44.0 dB against 46.02; the Miller capacitor that holds the OTA loop's margin with the comparator counting took 1.6 dB of it) and the OTA offset spread (3.4 mV against 3 mV) are missed.
 
 ## Design notes
 
@@ -176,6 +177,8 @@ The virtual ground VG must not leak, because the integrator turns any current in
 VMID is driven by a follower from a held capacitor C_H (8 pF). While HOLD is low, C_H follows a 0.44 VDDA divider through a chain of three switches on one slowly falling gate. The hold switch's source and isolated p-well sit on a second held node, GUARD (24 pF), whose own switch sits on a third, OUTER (8.1 pF), and OUTER's switch on DBUF. A small follower of the divider drives DBUF while the chain samples, and once the gate is low DBUF is taken from VMID. The junction on the held node then sees only GUARD's difference from it, which stays within 0.1 mV over mismatch because nothing is driven onto GUARD and OUTER moves only by the buffer's offset times a slow leak. A supply move after HOLD therefore no longer reaches the held level through the switch, and the gate's slow ramp leaves only a small hold step. The threshold string keeps running with VMID as its sixteenth tap, so T50 and T200 stay one and four units above the held VMID and their ratio stays exactly 4 by matching (`tap_ratio`). The follower, not C_H, takes the drive current that the clamp returns into VMID during each excitation. VMID sits at 0.44 VDDA because the OTA's pfet output stage needs more headroom than its nfet sink.
 
 The drawn cells are matched as follows. The OTA's input pair is one ten-finger device in the order AABBBBAA with dummies, its mirror the same, and its tail, output sinks and the stacked 2.5 uA diode share one common-centroid row. The C_int bank is a 5 x 5 array of units with the groups 4 2 4 / D 1 D / 4 2 4 in the middle and a ring of dummies, VG on metal 5 leaving away from VOUT. The comparator's pair and mirror are interdigitated with dummies, and C_AZ and C2 have their top plates on A and G2. The comparator takes AON. While it is low, A and G2 are tied to VSSA through their own T-switches with the middle nodes pulled down, and D3 is pulled low, so COMP rests high and no node floats through mid-rail; while AON is high no device with a rail across it touches A or G2. The self-bias switch has an nfet alone on G2, because C2 lifts G2 to about VDDA - 0.2 V whenever VOUT sits below the stored level, and a pfet with its gate at VDDA would drain it there. The helper's pair is split ABBA.
+
+The OTA is a two-stage Miller amplifier, 40 uA in each stage, with Rz 32 kOhm and Cc 0.24 pF. Its loop is judged with the comparator counting, so that VOUT sees C_AZ in series with the floating A and the preamp gate, at every C_int code in both modes and at both ends of the supply and temperature range (`ota_phase_margin_range`). The worst case is code 7 in test mode, where the crossover reaches 28 to 38 MHz and the pole of Rz with the Miller node's capacitance, near 80 MHz, sets the margin; the thinnest crossing is ss at 1.62 V, -20 C with low resistance and capacitance (45.6 deg, crossings document).
 
 The whole-circuit decks share `benches/whole.inc`. It runs the sequencer inside ngspice through d_cosim (Icarus) with one input and one output vector, makes CLK in the digital domain (a NAND oscillator whose edges sit at the mid-points of a board clock's, because only the sequencer reads it), feeds every sequencer output through 200 Ohm into its gate load, supplies VDDA through 1 Ohm with the board's decoupling, and sinks IBIAS with an NMOS mirror of its own reference. Each run ends 200 ns after DONE. The block decks include the schematics of the undrawn blocks as their fixture. The sequencer's own benches (`benches/seq_bench.sh`) drive COMP from a comparator stand-in and replay the model's COMP edges from `tests/cases/seq/`; a case that misses must be listed with its reason in `tests/seq/listed_misses`.
 

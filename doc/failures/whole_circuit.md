@@ -71,3 +71,6 @@ The CI run of commit 5c77899 on another machine stopped the test-mode deck at it
 
 ## One short-case run in ten ended in ERR
 Of ten runs of the short case at tt from identical files (deck, netlists, sequencer image, ngspice settings), one ended with ERR at 159.4 us: after the release the sequencer saw no COMP edge, where the other nine read the same counts as CI (period error 724.2 ppm, M 799, count error -0.3). The failing run had six other simulations beside it; six of the passing ones ran six at a time, two side by side and one in the CI run of commit 5c77899. Nothing in its log differs before the release. The cause was not found; its waveforms were not kept. A run that fails this way fails its row in CI rather than passing.
+
+## Absent resonator at 2 ns stopped on a time reversal
+The clean-clone CI run of commit b03f1f5 (OTA with Rz 32 kOhm and Cc 0.24 pF) failed on `absent_resonator_err` at ff_hot: ngspice printed two "time reversal" errors from the Icarus shim at 58.05 us, and signoff takes such a line as a failed run. A second run of the same deck at ff_hot stopped at the same two times, so it follows from the circuit and the step, not from the machine. The change of the OTA's compensation moved the analog steps; the convergence run had seen the same hazard in this deck at 4 ns and in the test mode at 2 ns. The deck now runs at 1 ns, as the short case and the test mode do: ERR 1 and 0 d_cosim warnings at tt, ss_cold and ff_hot (`signoff sim`, 604, 447 and 584 s each with four runs side by side). The reference deck still runs at 2 ns, where it printed no warning at any corner in the same CI run; the whole CI was not run again after this change.
