@@ -30,7 +30,7 @@ OUT = ROOT / "build" / "convergence"
 CONFIG = OUT / "convergence.toml"
 
 # the step each deck runs at, and the corner where its margins are thinnest
-DECKS = {"short": ("1n", "ff_hot"), "ref": ("2n", "tt"), "testmode": ("1n", "ff_hot"), "absent": ("2n", "tt")}
+DECKS = {"short": ("1n", "ff_hot"), "ref": ("2n", "tt"), "testmode": ("1n", "ff_hot"), "absent": ("1n", "ff_hot")}
 STEPS = ["8n", "4n", "2n", "1n", "0.5n", "0.25n"]
 
 DIGITAL_CLOCK = re.compile(r"^Vclk_en .*?^\.model clk_nand .*?$", re.S | re.M)

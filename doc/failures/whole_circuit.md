@@ -58,7 +58,7 @@ Side by side on the same machine (ff_hot, commit db8efbe, eight simulations at o
 | testmode, ff_hot | 1 ns | m_count | 799 to 800 | 799 to 800 | 799 to 800 | 0 at 799 | converged, did not move |
 | absent, tt | 2 ns | err_flag | 1 | 1 | 1 | | converged |
 
-The decks run at these steps: ref and absent at 2 ns, short and testmode at 1 ns. Two misses stand. The short case's agreement moves by 6.3 ppm when the step halves, 0.3 ppm more than a tenth of its 60 ppm margin, and its count error moves by half a count, because MF's last edge lies within a fraction of a nanosecond of a clock edge at ff_hot, so one count decides it. A further halving would double the short deck's CPU time in every CI run. The test mode's M is 799 at one tone at every step, on the row's bound, so it has no margin; it did not move, which the script takes as converged. The PULSE clock gave the same figures as the digital one at each chosen step except in the short case, where it gave exactly the half step's figures (743.0 against 749.3 ppm), so the clock adds nothing beyond the step's own difference. The digital clock's runs took 441, 476, 596 and 127 s of CPU (short, ref, testmode, absent) against 1101, 1954, 1574 and 527 s with the PULSE clock at the same step. The first report of this run also marked figures that sat on a bound and did not move, and printed ranges such as the test mode's two M values, as not converged; the table above is read from the same run logs with the script as corrected since.
+The decks ran at these steps: ref and absent at 2 ns, short and testmode at 1 ns; the absent deck has run at 1 ns since the time reversal recorded below. Two misses stand. The short case's agreement moves by 6.3 ppm when the step halves, 0.3 ppm more than a tenth of its 60 ppm margin, and its count error moves by half a count, because MF's last edge lies within a fraction of a nanosecond of a clock edge at ff_hot, so one count decides it. A further halving would double the short deck's CPU time in every CI run. The test mode's M is 799 at one tone at every step, on the row's bound, so it has no margin; it did not move, which the script takes as converged. The PULSE clock gave the same figures as the digital one at each chosen step except in the short case, where it gave exactly the half step's figures (743.0 against 749.3 ppm), so the clock adds nothing beyond the step's own difference. The digital clock's runs took 441, 476, 596 and 127 s of CPU (short, ref, testmode, absent) against 1101, 1954, 1574 and 527 s with the PULSE clock at the same step. The first report of this run also marked figures that sat on a bound and did not move, and printed ranges such as the test mode's two M values, as not converged; the table above is read from the same run logs with the script as corrected since.
 
 Below the chosen steps the digital clock has one more hazard. At 2 ns in the test mode and 4 ns in the absent case, ngspice took back time steps that the co-simulator had already run, and Icarus's shim printed "time reversal". `daerc/cosim_log.py` counts that line as a d_cosim warning, so such a run fails its warnings row.
 
