@@ -53,6 +53,9 @@ Cm rm2 resp {15.9f*(1-tmode)+1e-21}
 * The comparator as it loads VOUT through releases and counts: PHIAZ and PHIAZ2 low, so its
 * storage node A floats on C_AZ and VOUT sees C_AZ in series with the preamp gate. It is
 * biased as in the core, 2.5 uA into its IB diode, and its threshold is the 0 mV tap (VMID).
+* With both switches open, leakage sets A about 120 mV below VTH in the operating point, so the
+* preamp output sits at the rail; with VTH moved onto A's level (preamp balanced) the worst case
+* at ff_hot read 47.9 deg against 47.1, so the rail state is the thinner of the two.
 .include cells/daerc_comparator.spice
 XCMP vdda 0 ibc vdda vout vmid vmid 0 0 comp daerc_comparator
 Ibc vdda ibc 2.5u
