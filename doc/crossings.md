@@ -72,7 +72,7 @@ The reference resonator at its datasheet pins with Q read (DIV 50, CINT 2, EXC_L
 | nfet alone on G2 (commit e53f19a) | 62 | 17 | +2.0% | -36 ppm | 0 |
 | former cell with a TG on G2 | 71 | 19 | +17.8% | -36 ppm | 0 |
 
-The Q limit is the specification's 8%. In CI the crossing is held by `offset_droop_lowv` and `ref_q_error_model_lowv`, which read 0.20 mV and 2.55% on commit 5c77899.
+The Q limit is the specification's 8%. In CI the crossing is held by `offset_droop_lowv` and `ref_q_error_model_lowv`, which read 0.20 mV and 4.82% in the CI run of commit b03f1f5.
 
 ## Not run at the crossings
 

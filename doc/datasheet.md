@@ -96,7 +96,7 @@ Between measurements the analog core is asleep: the bias tree's input branch is 
 
 While integrating, the core draws 118.6 uA at tt (the reference run's frequency count, `integrating_current`), and 123.1 uA on average from START to DONE (`supply_current`), both from the CI run of commit 5c77899. At the reference resonator's pins with Q (about 1.33 ms from START to DONE) that mean current gives about 290 nJ of analog energy, and 130 nJ for the frequency alone (about 0.60 ms); the current in the Q steps has not been simulated apart.
 
-The supply may move during a measurement. VMID is sampled from a 0.44 VDDA divider onto a held capacitor when the wake ends and buffered from it until DONE, so VG and T0 no longer follow VDDA while RES_P is held at VSSA. At code 1, a VDDA step after auto-zero moves VOUT - VTH at T0 by 0.23, 0.22 and 0.29 mV per mV at tt, ss_cold and ff_hot, and ripple at 1 MHz by 0.11, 0.10 and 0.12 mV per mV (`supply_step`, the CI run of commit 5c77899). The held VMID no longer follows a supply move: over 120 ms, the longest auto-zero-to-last-count interval that the pins allow (DIV 500, EXC_LEN and SETTLE_LEN 7), with a +15 mV, a -15 mV or no VDDA move after HOLD, its droop reaches the comparator as at most 0.006, 0.006 and 0.015 mV at tt, ss_cold and ff_hot, and 0.090 mV over 20 mismatch samples at ff_hot (`vmid_droop`, the same run). At 1.62 V and ff_hot the step figure is 0.317 mV per mV (a crossing run outside CI). The T50 and T200 taps stay string taps above the held VMID, so they move by 1/20 and 4/20 of a VDDA step. A supply change dV between auto-zero and the last Q count therefore moves Q by about ((r + 0.2)/200 - (r + 0.05)/50) x dV / ln 4, with r the step figure above and dV in mV: 0.31% of Q per mV at the worst corner. Against the reference case's 2.55% model error and the 8% limit, **VDDA must stay within +-15 mV from the end of the wake to the last Q count**. The droop runs show that a move of that size after HOLD costs the held level nothing at any SETTLE_LEN, and at code 1, the worst code for droop, it stays below 0.1 mV at the comparator, so the limit is set by the string taps alone; at higher codes the step figure and the droop both fall as C_p/C_int. The frequency reading is not affected, because the two-edge mean cancels a threshold offset.
+The supply may move during a measurement. VMID is sampled from a 0.44 VDDA divider onto a held capacitor when the wake ends and buffered from it until DONE, so VG and T0 no longer follow VDDA while RES_P is held at VSSA. At code 1, a VDDA step after auto-zero moves VOUT - VTH at T0 by 0.23, 0.22 and 0.29 mV per mV at tt, ss_cold and ff_hot, and ripple at 1 MHz by 0.11, 0.10 and 0.12 mV per mV (`supply_step`, the CI run of commit 5c77899). The held VMID no longer follows a supply move: over 120 ms, the longest auto-zero-to-last-count interval that the pins allow (DIV 500, EXC_LEN and SETTLE_LEN 7), with a +15 mV, a -15 mV or no VDDA move after HOLD, its droop reaches the comparator as at most 0.006, 0.006 and 0.015 mV at tt, ss_cold and ff_hot, and 0.090 mV over 20 mismatch samples at ff_hot (`vmid_droop`, the same run). At 1.62 V and ff_hot the step figure is 0.317 mV per mV (a crossing run outside CI). The T50 and T200 taps stay string taps above the held VMID, so they move by 1/20 and 4/20 of a VDDA step. A supply change dV between auto-zero and the last Q count therefore moves Q by about ((r + 0.2)/200 - (r + 0.05)/50) x dV / ln 4, with r the step figure above and dV in mV: 0.25, 0.24 and 0.31% of Q per mV at tt, ss_cold and ff_hot, and 0.34% at ff_hot and 1.62 V. The reference case's model Q error is 2.55, 2.55 and 4.82% at tt, ss_cold and ff_hot, and 4.82% at ff_hot and 1.62 V (`ref_q_error_model`, `ref_q_error_model_lowv`, the CI run of commit b03f1f5). The sum is largest at ff_hot and 1.62 V, where 4.82% plus 0.34% per mV reaches the 8% limit at 9.3 mV, so **VDDA must stay within +-9 mV from the end of the wake to the last Q count** (7.9% at 9 mV). A +-15 mV move stays inside 8% at tt and ss_cold (6.3% and 6.1%) but not at ff_hot (9.5%) or at ff_hot and 1.62 V (10.0%). The droop runs show that a move of up to 15 mV after HOLD costs the held level nothing at any SETTLE_LEN, and at code 1, the worst code for droop, it stays below 0.1 mV at the comparator, so the limit is set by the string taps alone; at higher codes the step figure and the droop both fall as C_p/C_int. The frequency reading is not affected, because the two-edge mean cancels a threshold offset.
 
 The sequencer's supply is not simulated in ngspice. The stock flow's `report_power` on the routed sequencer (`make seq-flow` at commit 0ffab1c) gives 1.77 mW with the slow Liberty and 2.79 mW with the fast one at 50 MHz, with OpenSTA's default activity on the data nets and no activity from simulation. The clock tree's share, 0.56 mW with the slow Liberty, does not depend on that activity. The sequencer has no clock gate yet, so it draws that power whenever CLK runs.
 
@@ -166,7 +166,7 @@ The E, S, M, RTL and routed figures come from `.ci/run` on a clean clone of comm
 | Held VMID droop over 120 ms times C_p/C_int at code 1, worst of the three supply moves, fixed-seed mismatch (thresholds and front end schematics, extracted comparator) (`vmid_hold_droop_mismatch`) | 1 mV max |  |  | 0.0064 to 0.0896 (E, 20 values) |
 | Largest difference of GUARD from HN across the held node's switch junction from auto-zero to the last count, worst of the three supply moves, fixed-seed mismatch (thresholds and front end schematics, extracted comparator) (`vmid_guard_error`) | 0.1 mV max |  |  | 0.00756 to 0.07271 (E, 20 values) |
 
-At ff, 85 C and 1.62 V, a crossing that the specification's range allows and no locked corner holds, the reference case with Q reads N1 62 and N2 17 on the whole circuit, a Q error of +2.0% (`make ref-q`, extracted core, commit e53f19a, run outside CI because it takes about an hour of one core). The comparator's trip point moves by 0.20 mV there over 1 ms below the stored level (`offset_droop_lowv`), and the model reads 2.55% (`ref_q_error_model_lowv`).
+At ff, 85 C and 1.62 V, a crossing that the specification's range allows and no locked corner holds, the reference case with Q reads N1 62 and N2 17 on the whole circuit, a Q error of +2.0% (`make ref-q`, extracted core, commit e53f19a, run outside CI because it takes about an hour of one core). The comparator's trip point moves by 0.20 mV there over 1 ms below the stored level (`offset_droop_lowv`), and the model reads 4.82% (`ref_q_error_model_lowv`, the CI run of commit b03f1f5).
 
 One row that gates is missed: `release_level_offset` (100 mV) stands in the pending list with four recorded attempts as out of reach with this architecture; the release budget in the C_int rule above carries the 140 mV instead. Of the stretch rows, which gate nothing, the Q error over Q 200 to 600 (7.5% against 4%), the noise at the comparator (1.9 mV against 1 mV), the OTA gain at 1 MHz at ss_cold (44.0 dB against 46.02; the Miller capacitor that holds the OTA loop's margin with the comparator counting took 1.6 dB of it) and the OTA offset spread (3.4 mV against 3 mV) are missed.
 
